@@ -5,52 +5,57 @@
 xmb IB IB VSS VSS sg13_hv_nmos w=2u l=4u
 xmn1 pb IB VSS VSS sg13_hv_nmos w=2u l=4u
 xmn2 vcp IB VSS VSS sg13_hv_nmos w=2u l=4u
-xmn3 vcq IB VSS VSS sg13_hv_nmos w=2u l=4u
 xmpb pb pb VDD VDD sg13_hv_pmos w=4u l=2u             ; PMOS unit, 4 uA
 xmpcb vcp vcp VDD VDD sg13_hv_pmos w=3u l=6u          ; cascode gate about 1.3 V below VDD
-xmpcq vcq vcq VDD VDD sg13_hv_pmos w=4u l=2u          ; low-voltage cascode gate for the copy mirror
 xmpn vcn pb VDD VDD sg13_hv_pmos w=4u l=2u
 xmncb vcn vcn VSS VSS sg13_hv_nmos w=1u l=8u          ; NMOS cascode gate
 
 * INPUT PAIR
 * PMOS pair with its n-well on VDD, so it works from VIN = 0.1 V up to 1.1 V at 3.0 V.
-xmpt nt pb VDD VDD sg13_hv_pmos w=16u l=2u ng=4       ; tail, 4 units
-xmptc ts vcp nt VDD sg13_hv_pmos w=16u l=1u ng=4
-xm1 o1 Y ts VDD sg13_hv_pmos w=40u l=1u ng=4          ; wide for low input noise
-xm2 o1b XS ts VDD sg13_hv_pmos w=40u l=1u ng=4
-xm3 o1 o1b VSS VSS sg13_hv_nmos w=4u l=2u
-xm4 o1b o1b VSS VSS sg13_hv_nmos w=4u l=2u            ; diode on the sense side sets the loop sign
+* Its 12 uA a side and the area of pair and loads set the conveyor's input noise.
+xmpt nt pb VDD VDD sg13_hv_pmos w=24u l=2u ng=6       ; tail, 6 units
+xmptc ts vcp nt VDD sg13_hv_pmos w=24u l=1u ng=6
+xm1 o1 Y ts VDD sg13_hv_pmos w=96u l=2u ng=8          ; 192 um2, flicker 9 nV/rtHz at 10 kHz
+xm2 o1b XS ts VDD sg13_hv_pmos w=96u l=2u ng=8
+xm3 o1 o1b VSS VSS sg13_hv_nmos w=8u l=4u             ; l = 4u halves the loads' flicker; longer puts the mirror pole under the follower loop
+xm4 o1b o1b VSS VSS sg13_hv_nmos w=8u l=4u            ; diode on the sense side sets the loop sign
 
 * GAIN STAGE
-xm5 o2 o1 VSS VSS sg13_hv_nmos w=4u l=2u              ; same density as xm3, no systematic offset
-xm6 n6 pb VDD VDD sg13_hv_pmos w=8u l=2u ng=2         ; 8 uA load
-xm6c o2 vcp n6 VDD sg13_hv_pmos w=8u l=1u ng=2
-xcc o2 nc cap_cmim w=16u l=16u                        ; Miller, 0.38 pF
+xm5 o2 o1 VSS VSS sg13_hv_nmos w=8u l=4u              ; same density as xm3, no systematic offset
+xm6 n6 pb VDD VDD sg13_hv_pmos w=12u l=2u ng=3        ; 12 uA load
+xm6c o2 vcp n6 VDD sg13_hv_pmos w=12u l=1u ng=3
+xcc o2 nc cap_cmim w=22.6u l=22.6u                    ; Miller, 0.77 pF for the slower first stage
 xrc1 nc nr1 VSS rppd w=1u l=60u b=0                   ; nulling resistor, 31 kOhm with xrc2
 xrc2 nr1 o1 VSS rppd w=1u l=60u b=0
 
 * FOLLOWER AT X
 * The follower sources current only. Its bias, Iref, returns through the conversion resistor.
 xmf nd o2 XF VSS sg13_hv_nmos w=10u l=0.5u ng=2
-* Pull-down for overshoot. xmx3 holds it below 1 nA in normal operation, so it neither loads x
-* nor adds o1's ripple to the output; it stops the follower's slew limit cycle after large steps.
-xmx2 XF o1 ks VSS sg13_hv_nmos w=2u l=1u
+* Pull-down for overshoot. Through the diode xmx3 it carries 2 nA at tt and 0.16 uA at fast,
+* VIN 1.1 V, in normal operation; it stops the follower's slew limit cycle after large steps.
+xmx2 XF o1 ks VSS sg13_hv_nmos w=8u l=1u ng=2        ; 4x xmx3, so it sinks hard once o1 rises
 xmx3 ks ks VSS VSS sg13_hv_nmos w=2u l=1u
 * The pull-down current is returned to Z with the sign of a follower current
-* cut off, so Z recovers as fast as x overshoots, not at Iref.
+* cut off, so Z recovers as fast as x overshoots, not at Iref. xmx7 takes the
+* same current out of IOUT, since it is part of I(MS) but not of the resistor
+* current; the output then stays at VIN/R through an overshoot.
 xmx4 nxa ks VSS VSS sg13_hv_nmos w=2u l=1u
 xmx5 nxa nxa VDD VDD sg13_hv_pmos w=4u l=1u
 xmx6 Z nxa VDD VDD sg13_hv_pmos w=4u l=1u
+xmx7 IOFS ks VSS VSS sg13_hv_nmos w=2u l=1u           ; as xmx4
 
 * FOLLOWER CURRENT COPIES
-* Low-voltage cascoded mirror: the diode and both copies sit at the same drain voltage,
-* so the copy to IOFS matches the follower current closely.
-xmpd ndc nd VDD VDD sg13_hv_pmos w=10u l=1u ng=2
-xmpdc nd vcq ndc VDD sg13_hv_pmos w=10u l=0.5u ng=2
-xmpc nqc nd VDD VDD sg13_hv_pmos w=10u l=1u ng=2      ; to Z
-xmpcc nq vcq nqc VDD sg13_hv_pmos w=10u l=0.5u ng=2
-xmpo noc nd VDD VDD sg13_hv_pmos w=10u l=1u ng=2      ; to IOUT
-xmpoc IOFS vcq noc VDD sg13_hv_pmos w=10u l=0.5u ng=2
+* The copy to IOFS adds the follower current to the output, so its noise and
+* that of the diode reach IOUT whole. The 50 kOhm source resistors (0.1 V at
+* 2 uA) cut both noises by half. A cascode does not fit: IOFS sits at IOUT,
+* within 0.5 V of VDD. The long devices and the degeneration hold the copy's
+* drain-voltage error to an offset of about 20 nA.
+xmpd nd nd sdd VDD sg13_hv_pmos w=10u l=2u ng=2       ; diode, follower drain
+xrdd VDD sdd VSS rppd w=0.5u l=98u b=0
+xmpc nq nd sdc VDD sg13_hv_pmos w=10u l=2u ng=2       ; to Z
+xrdc VDD sdc VSS rppd w=0.5u l=98u b=0
+xmpo IOFS nd sdo VDD sg13_hv_pmos w=10u l=2u ng=2     ; to IOUT
+xrdo VDD sdo VSS rppd w=0.5u l=98u b=0
 
 * Z OUTPUT
 * Z receives Iref less the follower current (CCII-).
@@ -63,7 +68,6 @@ xmprc Z vcp nrf VDD sg13_hv_pmos w=2u l=1u
 * POWER-DOWN
 xsp1 pb PDB VDD VDD sg13_hv_pmos w=1u l=0.5u
 xsp2 vcp PDB VDD VDD sg13_hv_pmos w=1u l=0.5u
-xsp3 vcq PDB VDD VDD sg13_hv_pmos w=1u l=0.5u
 xsp4 nd PDB VDD VDD sg13_hv_pmos w=1u l=0.5u
 xsp5 nxa PDB VDD VDD sg13_hv_pmos w=1u l=0.5u
 xsn1 vcn PD VSS VSS sg13_hv_nmos w=1u l=0.5u
@@ -71,7 +75,7 @@ xsn2 o1 PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 xsn3 o2 PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 xsn4 nq PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 
-* estimated wire loads
+* ESTIMATED WIRE LOADS
 xcw1 o1 VSS cparasitic c=5f
 xcw2 o2 VSS cparasitic c=10f
 xcw3 nd VSS cparasitic c=10f

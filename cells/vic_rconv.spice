@@ -16,13 +16,4 @@ xr8 n7 BOT VSS rppd w=2u l=19.08u b=0
 * END DUMMIES
 xrd1 VSS VSS VSS rppd w=2u l=19.08u b=0
 xrd2 VSS VSS VSS rppd w=2u l=19.08u b=0
-
-* estimated wire loads: segment links
-xcw1 n1 VSS cparasitic c=2f
-xcw2 n2 VSS cparasitic c=2f
-xcw3 n3 VSS cparasitic c=2f
-xcw4 n4 VSS cparasitic c=2f
-xcw5 n5 VSS cparasitic c=2f
-xcw6 n6 VSS cparasitic c=2f
-xcw7 n7 VSS cparasitic c=2f
 .ends vic_rconv

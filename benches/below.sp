@@ -1,0 +1,43 @@
+* below: the input falls below its range to 0 V and returns to 0.1 V
+.include ../cells/vic.spice
+
+.param vout=2.5
+
+vdd vdd 0 {vdd}
+vin vinsrc 0 pwl(0 0.1 20u 0.1 20.01u 0 40u 0 40.01u 0.1)
+rin vinsrc vin 1k
+vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+rpd pdsrc pd 1k
+vout outsrc 0 {vout}
+rout outsrc iout 100
+cout iout 0 5p
+vrgnd rgnd 0 0
+xdut vdd 0 vin iout pd rgnd vic
+
+.control
+save i(vout) i(vrgnd)
+tran 10n 60u 0 10n
+let iout = i(vout)
+
+* The macro wakes from PD at 1 us; the first 20 us are not judged.
+meas tran before avg iout from=18u to=20u
+meas tran final avg iout from=58u to=60u
+meas tran lowest min iout from=20u to=60u
+meas tran highest max iout from=40u to=60u
+
+* REVERSAL
+* The output only sources current; anything below zero is a reversal.
+let i_reversed_na = 0
+if lowest < 0
+  let i_reversed_na = -1e9 * lowest
+end
+
+* RECOVERY
+let error = abs(iout / final - 1)
+meas tran settled when error=0.01 cross=last
+let t_recover_us = 1e6 * (settled - 40.005u)
+let peak_ratio = highest / final
+let i_start_ua = 1e6 * before
+print i_start_ua i_reversed_na t_recover_us peak_ratio
+.endc
+.end
