@@ -4,8 +4,9 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/vic_*.py))
 
-.PHONY: test tt signoff blocks clean
+.PHONY: test tt signoff blocks layout rules clean
 
 # Unit tests of the measurement package
 test:
@@ -32,6 +33,19 @@ build/spiceinit/.spiceinit:
 	mkdir -p $(@D)
 	printf 'set num_threads=1\n' > $@
 	for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model" >> $@; done
+
+# GDS of every drawn cell, from the kit's PCells
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r $<
+
+# The project's own LU.b and wide-metal spacing checks on every drawn GDS
+rules:
+	@shopt -s nullglob; files=(build/gds/*.gds); \
+	if [ $${#files[@]} -eq 0 ]; then echo "error: no GDS in build/gds" >&2; exit 1; fi; \
+	python3 -m artivo.rules "$${files[@]}"
 
 clean:
 	rm -rf build
