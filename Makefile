@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/vic_*.py))
 
-.PHONY: test tt signoff blocks layout rules clean
+.PHONY: test tt signoff blocks crossings layout rules clean
 
 # Unit tests of the measurement package
 test:
@@ -23,16 +23,15 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-# Block benches of the bias cell and the mirror at tt, outside signoff
-blocks: build/spiceinit/.spiceinit
-	cd benches/blocks && for deck in bias_tb.sp mirror_tb.sp; do \
-		SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b $$deck | grep -E '^[a-z_0-9]+ += '; \
-	done
+# Block benches at tt, outside signoff
+blocks:
+	signoff sim benches/blocks.toml bias --corner tt
+	signoff sim benches/blocks.toml rconv --corner tt
 
-build/spiceinit/.spiceinit:
-	mkdir -p $(@D)
-	printf 'set num_threads=1\n' > $@
-	for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model" >> $@; done
+# Every bench of benches/blocks.toml at the crossings of the specification's
+# ranges, once before the corners are called closed; writes build/crossings/table.md
+crossings:
+	python3 benches/crossings.py
 
 # GDS of every drawn cell, from the kit's PCells
 layout: $(LAYOUTS)

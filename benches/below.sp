@@ -26,10 +26,17 @@ meas tran lowest min iout from=20u to=60u
 meas tran highest max iout from=40u to=60u
 
 * REVERSAL
-* The output only sources current; anything below zero is a reversal.
+* The output only sources current; anything below zero is a reversal. The
+* steady figure is taken over the last 5 us at 0 V, the transient one over
+* the whole excursion and its two edges.
+meas tran resting avg iout from=35u to=40u
 let i_reversed_na = 0
+if resting < 0
+  let i_reversed_na = -1e9 * resting
+end
+let i_glitch_na = 0
 if lowest < 0
-  let i_reversed_na = -1e9 * lowest
+  let i_glitch_na = -1e9 * lowest
 end
 
 * RECOVERY
@@ -38,6 +45,6 @@ meas tran settled when error=0.01 cross=last
 let t_recover_us = 1e6 * (settled - 40.005u)
 let peak_ratio = highest / final
 let i_start_ua = 1e6 * before
-print i_start_ua i_reversed_na t_recover_us peak_ratio
+print i_start_ua i_reversed_na i_glitch_na t_recover_us peak_ratio
 .endc
 .end

@@ -26,6 +26,11 @@ let conductance = (mean(vr * ir) - mean(vr) * mean(ir)) / (mean(vr * vr) - mean(
 let gm_err_pct = 100 * abs(gm / conductance - 1)
 let ioffset_na = 1e9 * (mean(iout) - gm * mean(vx))
 let r_kohm = 1e-3 / conductance
-print gm_err_pct ioffset_na r_kohm
+
+* The sweep continues from an operating point found by gmin stepping. A
+* dead bias would leave IOUT near zero at VIN = 0.1 V, so its value shows
+* that the sweep starts from the running state.
+let i_first_ua = 1e6 * iout[0]
+print gm_err_pct ioffset_na r_kohm i_first_ua
 .endc
 .end

@@ -6,7 +6,7 @@ vpd pd 0 0
 vhold outsrc 0 {vout}
 rout outsrc iout 100
 cout iout 0 5p
-xmacro vdd 0 vin iout pd 0 go gm xn xs vic_core
+xmacro vdd 0 vin iout pd 0 go gm xn xs vic_open
 
 * PROBES
 * The runs switch the injections on.

@@ -39,7 +39,7 @@ def simulate(folder, name, control, extra=""):
     deck.write_text(f"* loop bench, {name}\n"
                     f".include {os.environ['SIGNOFF_HEADER']}\n"
                     f".include {os.environ['SIGNOFF_NETLIST']}\n"
-                    f".include {ROOT / 'cells' / 'vic_core.spice'}\n"
+                    f".include {ROOT / 'cells' / 'vic.spice'}\n"
                     f"{(ROOT / 'benches' / 'loop.cir').read_text()}{extra}\n{control}.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr

@@ -19,7 +19,9 @@ tran 5n 30u 0 5n
 meas tran final avg i(vout) from=28u to=30u
 let error = abs(i(vout) / final - 1)
 meas tran settled when error=0.01 cross=last
+meas tran peak max i(vout) from=2.005u to=30u
 let t_wake_us = 1e6 * (settled - 2.005u)
-print t_wake_us
+let peak_ratio = peak / final
+print t_wake_us peak_ratio
 .endc
 .end

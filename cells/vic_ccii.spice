@@ -24,7 +24,7 @@ xm4 o1b o1b VSS VSS sg13_hv_nmos w=8u l=4u            ; diode on the sense side 
 xm5 o2 o1 VSS VSS sg13_hv_nmos w=8u l=4u              ; same density as xm3, no systematic offset
 xm6 n6 pb VDD VDD sg13_hv_pmos w=12u l=2u ng=3        ; 12 uA load
 xm6c o2 vcp n6 VDD sg13_hv_pmos w=12u l=1u ng=3
-xcc o2 nc cap_cmim w=22.6u l=22.6u                    ; Miller, 0.77 pF for the slower first stage
+xcc o2 nc cap_cmim w=25u l=25u                        ; Miller, 0.94 pF for the slower first stage
 xrc1 nc nr1 VSS rppd w=1u l=60u b=0                   ; nulling resistor, 31 kOhm with xrc2
 xrc2 nr1 o1 VSS rppd w=1u l=60u b=0
 
@@ -74,12 +74,4 @@ xsn1 vcn PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 xsn2 o1 PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 xsn3 o2 PD VSS VSS sg13_hv_nmos w=1u l=0.5u
 xsn4 nq PD VSS VSS sg13_hv_nmos w=1u l=0.5u
-
-* ESTIMATED WIRE LOADS
-xcw1 o1 VSS cparasitic c=5f
-xcw2 o2 VSS cparasitic c=10f
-xcw3 nd VSS cparasitic c=10f
-xcw4 ts VSS cparasitic c=5f
-xcw5 nq VSS cparasitic c=5f
-xcw6 pb VSS cparasitic c=10f
 .ends vic_ccii

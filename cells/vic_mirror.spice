@@ -111,18 +111,4 @@ xpcg gc PDB VDD VDD sg13_hv_pmos w=1u l=1u ng=1        $ floor clamp off
 xncb IB PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1         $ IB diode gate to VSS
 xnca na PD VSS VSS sg13_hv_nmos w=1u l=1u ng=1         $ replica diode gate to VSS
 
-* ESTIMATED WIRE LOADS
-xcw1 G VDD cparasitic c=40f                            $ gate line across 19 devices
-xcw2 OUT VSS cparasitic c=30f
-xcw3 XD VSS cparasitic c=20f
-xcw4 sd VSS cparasitic c=30f                           $ drain line of MS
-xcw5 od VSS cparasitic c=30f                           $ drain line of MO
-xcw6 vc VSS cparasitic c=15f
-xcw7 na VSS cparasitic c=3f
-xcw8 sb VSS cparasitic c=3f
-xcw9 IB VSS cparasitic c=5f
-xcw10 r1 VSS cparasitic c=5f
-xcw11 gc VSS cparasitic c=5f
-xcw12 ng VSS cparasitic c=10f                          $ gate line of five units
-xcw13 pg VSS cparasitic c=5f
 .ends vic_mirror

@@ -122,3 +122,48 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - minor
      - The claim is corrected: the random part is an offset, since the follower current is constant at DC.
      - offset, 3 sigma: at most 342 nA over the corners.
+   * - L1
+     - At tt, VIN 0.6 V, 10 kHz the first landing gave 113.9 nV/rtHz: the MS and MO units 75 nV of channel noise and 34 nV of flicker, the conveyor's loads 55 nV of flicker, the follower copy 32 nV, the pair 30 nV.
+     - blocks noise
+     - Source resistors on every MS and MO unit (1.35 kOhm a side), pedestals cut from three units to two, a larger conveyor pair and loads with a faster first stage, and 50 kOhm source resistors on the follower diode and its copies. The attempts and the breakdown are in the noise notes.
+     - noise at tt: 75.6 nV/rtHz (schematic).
+   * - L2
+     - PD release at VIN 1.0 V: IOUT peaked at 180 uA (tt) and 220 uA (slow_cold) against 50 uA, with x at 2.5 to 2.9 V.
+     - risks wake, reliability
+     - A floor on I(MS) and on the cascode gate, the window clamps moved to the Cz node, and the pull-down current at x taken out of IOUT. The peak is down to 1.23 to 1.49 times the final value; the aim of 1.2 is not met, the row is pending.
+     - wake_peak (own row): 1.23 (fast) to 1.49 (slow_cold), schematic; wake at most 2.72 us.
+   * - L3
+     - VIN from 0.1 V to 0 V: MS and MO turned off, the pedestals pulled sd and od down, and the output reversed to -5.5 uA (slow_cold) and -7.9 uA (ff, 3.0 V, 125 C); back at 0.1 V it peaked 6 to 9 times its final value and settled in 5.4 to 6.8 us.
+     - blocks function below range
+     - The floor on I(MS) (about 0.5 uA) and the clamp on the cascode gate keep G and vc near their running levels. The pedestals still exceed the floor, so sd and od fall to about 0.1 V at 0 V input, and the recovery takes 2.1 to 3.3 us. The steady output at 0 V is 0 to 0.21 uA reversed (slow, IOUT 2.5 V, through the pull-down's copy), and the return edge gives a glitch of up to -15 uA for about 20 ns (slow_cold); both are pending.
+     - below bench (own rows): recovery 2.1 to 3.3 us; steady reversal 0 to 214 nA; glitch up to 14.9 uA (schematic).
+   * - L4
+     - The upper Z clamp's PMOS sat in an n-well on VDD, so the body effect put it 0.41 to 0.51 V above zref instead of 0.3 V.
+     - risks wake
+     - Both upper-clamp PMOS have their own n-well on their source. The window now acts on the Cz node.
+     - wake at four corners; the wells are checked by LVS of vic_ota.
+   * - L5
+     - A 1 us supply ramp at slow_cold, VIN 0.1 V, IOUT 2.5 V: IOUT peaked at 18 times its final value and settled 5.09 us after the ramp's start.
+     - risks startup, reliability
+     - The same floor as L3. The startup bench also prints IOUT's settling time and its peak at VIN 0.1 and 1.0 V.
+     - startup_iout (own row): 2.63 to 3.48 us; startup_peak: 1.64 to 1.84, pending (schematic, tt and slow_cold).
+   * - C1
+     - The plan sets the phase margin at the largest gm(MS), ss at -40 C with low resistance, which the four CI corners do not contain; scaling from the CI corners gives 54.0 to 57.9 deg there by estimate.
+     - risks pm
+     - Run at the crossings; the margin there is 57.9 deg or more on the schematic, so no change was made before extraction.
+     - crossings (schematic): pm 58.6 deg at ss, -40 C, bcs and 57.9 deg at ff, -40 C, both at VIN 1.1 V. The extracted core is judged at the four CI corners.
+   * - C2
+     - INP is free only for g falling. When g must rise after an overshoot, INP sits at most Rz times the current into Z above the Cz clamp, so the OTA pulls g up with about 6 uA, and the recovery rests on the pull-down's copy into Z.
+     - minor
+     - The design notes say so. The wake and below-range benches run at the corners and the crossings.
+     - wake_peak, below_recovery (own rows).
+   * - C3
+     - The floor is not 0.5 uA. With a clamp that leaks up to 2 uA at VIN 0.1 V, G can only rise to where the clamp's current equals the OTA's pull-up, which leaves I(MS) at 2.2 to 5.8 uA, twice below the 10.5 uA in range rather than twenty times.
+     - minor
+     - The design notes give the floor as set by the OTA's pull-up against the clamp. The margin must be checked again if the pedestals are ever cut.
+     - below bench: steady output at VIN 0 V and recovery.
+   * - C4
+     - Bias start-up takes 0.84 to 1.01 us against the plan's own 1 us allowance in the wake budget.
+     - minor
+     - None: the locked start-up row is 5 us, and the wake row, which contains the bias start, is met at 2.72 us or less.
+     - startup and wake rows.

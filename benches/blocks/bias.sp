@@ -1,18 +1,12 @@
-vic_bias block bench: start-up on a supply ramp, power-down, wake and line regulation
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* bias: vic_bias alone, start-up on a supply ramp, power-down, wake and line regulation
 .include ../../cells/vic_bias.spice
 
-.param vdd=3.3 tramp=1u
+.param tramp=1u
 .param tpd={tramp+19u} twake={tpd+20u} tline={twake+10u} tstop={tline+20u}
 .csparam tpd={tpd}
 .csparam twake={twake}
 .csparam tline={tline}
 .csparam tstop={tstop}
-.temp 27
-.option method=gear reltol=1e-4
 
 * SUPPLY AND POWER-DOWN DRIVE
 * After the wake the supply is moved to 3.0 V and then to 3.6 V for the line figure.

@@ -43,3 +43,39 @@ Each entry is a failure met while the first cut was built, with its cause and it
 - Seen: the first func run at tt missed by 7.5% of full scale, 4 uA high at every step.
 - Cause: the mirror was drawn with three pedestal units on MS and two on MO, as for a fixed Iref copy at the output. With the follower's own current copied to the output, the pedestals must be equal.
 - Fix: three units on each side. The error fell to 0.007% of full scale.
+
+## Follower loop margin with large conveyor loads
+
+- Seen: with the conveyor's loads and gain device at 16u/8u, for their flicker noise, the follower loop kept 4.5 deg of phase margin at tt.
+- Cause: the gate capacitance of the larger loads put the first stage's mirror pole near 12 MHz, below the follower loop's 13 MHz crossover.
+- Fix: loads and gain device at 8u/4u, the pair's tail at 24 uA and the Miller capacitor at 0.94 pF. The follower loop has 60.7 deg or more at the four corners, and the loads' flicker stays half of the first landing's.
+
+## Pull-down current with taller conveyor loads
+
+- Seen: at fast, VIN 1.1 V, IOUT was 0.9 uA high (1.4% of full scale).
+- Cause: the taller loads raised o1 from 0.86 to 1.25 V, which turned on the pull-down at x through its diode. Its current is part of I(MS) but not of the resistor current.
+- Fix: the loads kept at W/L 2, which holds o1 at its old level. The pull-down's current is now also taken out of IOUT by a copy (xmx7), so what it still carries does not reach the output.
+
+## THD without pedestals
+
+- Seen: with the pedestals removed for noise, THD at slow was -51.7 dBc.
+- Cause: at the bottom of the swing I(MS) fell to about 2.5 uA, so the loop had no gain at 200 kHz and the follower carried the harmonics of g (about -27 dB). The degenerated copy to IOUT lags the follower by a pole near 8 MHz, and its error of a few percent of those harmonics reached the output.
+- Fix: two pedestal units a side (8 uA). THD at slow is -68.1 dBc, at a cost of 4 nV/rtHz of noise.
+
+## Cascode gates held at VDD after power-down
+
+- Seen: after PD fell, MSC and MOC stayed off for 3 us, the follower carried the whole current at its limit, and the wake-up took 8.6 us at slow_cold.
+- Cause: with the floor on I(MS), the cascode-bias replica runs at I(MS)/16, about 30 nA, and took microseconds to pull 6 pF of cascode gates down from VDD.
+- Fix: a second clamp (xmcv) holds the cascode gate below r1, the floor's reference, from the moment the bias is up.
+
+## A boost of g from the Z clamp
+
+- Seen: with the lower Z clamp's current drawn from g instead of VDD, to slew g faster while the follower is overloaded, IOUT reached 200 uA after a wake at slow_cold.
+- Cause: the path has no limit, and it drives g far past its final level before the loop catches up.
+- Fix: reverted; the clamps moved to the Cz node instead, which leaves the OTA's input free to slew g at its full tail current.
+
+## Power-down current with Z parked high
+
+- Seen: 26 to 44 uA in power-down.
+- Cause: Z was parked at VDD during PD, and the upper clamp, whose gate is not driven in PD, conducted from zz to VSS.
+- Fix: Z is parked at VSS again, as in the first landing.

@@ -34,7 +34,7 @@ The PD inverter (PMOS w = 4 µm, NMOS w = 2 µm, l = 0.5 µm) drives PDB with ed
 
 ## Results
 
-The figures come from benches/blocks/bias_tb.sp, run by hand with ngspice-45 (`set num_threads=1`). The deck loads tt. For the other corners we substituted the three model sections, `vdd` and `.temp` in a copy of the deck, and set `tramp` to 1 µs or 100 µs. Each run ramps VDD from 0 V with PD low, asserts PD 19 µs after the ramp, releases it 20 µs later, and finally moves the supply to 3.0 V and then to 3.6 V. The currents and IDD are taken just before the supply moves. The start-up time counts from the start of the ramp to the last sample at which any output is outside 2% of its own running value or below 1 µA. The wake time is the same figure counted from PD falling. IPD is the mean supply current over the last 10 µs of power-down.
+The table below was made with the first version of this bench, a deck that loaded its own models, run with ngspice-45 at each corner and with `tramp` at 1 µs or 100 µs. The bench is now benches/blocks/bias.sp, which takes its corner from `signoff sim benches/blocks.toml bias --corner C` (`make blocks` runs it at tt, `make crossings` at the crossings); the cell has not changed since. Each run ramps VDD from 0 V with PD low, asserts PD 19 µs after the ramp, releases it 20 µs later, and finally moves the supply to 3.0 V and then to 3.6 V. The currents and IDD are taken just before the supply moves. The start-up time counts from the start of the ramp to the last sample at which any output is outside 2% of its own running value or below 1 µA. The wake time is the same figure counted from PD falling. IPD is the mean supply current over the last 10 µs of power-down.
 
 | Corner | Process, VDD, T, passives | Each IB (µA) | IDD (µA) | Start, 1 µs ramp (µs) | Start, 100 µs ramp (µs) | Wake (µs) | IPD (nA) | Line (%) |
 |---|---|---|---|---|---|---|---|---|
