@@ -17,7 +17,7 @@ tt:
 	signoff sim signoff/vic.toml func --corner tt
 
 # Every configuration, whole; fails on SIGNOFF FAIL or ERROR
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -39,6 +39,9 @@ layout: $(LAYOUTS)
 build/gds/%.gds: layout/%.py
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r $<
+
+# The core places the four drawn cells as they are built.
+build/gds/vic_core.gds: $(filter-out build/gds/vic_core.gds,$(LAYOUTS))
 
 # The project's own LU.b and wide-metal spacing checks on every drawn GDS
 rules:

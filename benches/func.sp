@@ -1,4 +1,5 @@
 * func: the macro woken by PD converts an input staircase
+.include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
 .param vout=1.6

@@ -13,4 +13,11 @@ xccii VDD VSS VIN XN XS z IOUT IB_CCII PD PDB vic_ccii
 xota VDD VSS z GO IB_OTA PD PDB vic_ota
 xmir VDD VSS GM XN IOUT IB_MIR PD PDB vic_mirror
 xres XN RGND VSS vic_rconv
+
+* CG
+* Compensation capacitor on g, returned to VDD so that supply steps move the
+* gate and source of MS together. 4.7 pF on top of the 14 pF of gate bus
+* keeps the crossover at the largest gm(MS) below the non-dominant poles that
+* the drawn conveyor brings (about 4 deg of margin without it, extracted).
+xcg GM VDD cap_cmim w=56u l=56u
 .ends vic_core

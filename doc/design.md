@@ -1,19 +1,19 @@
 # Artivo design notes
 
-Artivo sources VIN/R into an output held between 0.8 and 2.5 V, with R a 20 kOhm rppd resistor. The core is a current-feedback OTA (The Current-Feedback OTA, Sections 3 and 4): a CCII- forces VIN onto the resistor, and a loop adjusts the supply PMOS MS until the conveyor's buffer carries only a small fixed current Iref. A cascoded PMOS mirror copies I(MS) to the output. The figures in these notes come from `signoff run signoff/vic.toml` and `signoff sim` of its benches on the schematic netlists (nothing is drawn yet), at tt unless a corner is named.
+Artivo sources VIN/R into an output held between 0.8 and 2.5 V, with R a 20 kOhm rppd resistor. The core is a current-feedback OTA (The Current-Feedback OTA, Sections 3 and 4): a CCII- forces VIN onto the resistor, and a loop adjusts the supply PMOS MS until the conveyor's buffer carries only a small fixed current Iref. A cascoded PMOS mirror copies I(MS) to the output, and a copy of the buffer's own current is added there, so the loop's error drops out of the transfer. Unless a figure names another run, it comes from `signoff sim signoff/vic.toml BENCH --corner C` on the schematic netlists of this landing, at tt.
 
 ```
- VDD ──────────────┬──────────────────────────────────┐
-                   │ vic_mirror                       │
- PD ─► vic_bias    │  MS ══ MO   (8 + 8 units)        │
-       IB_CCII     │  │sd     │od  (3-unit pedestals) │
-       IB_OTA      │  MSC    MOC ──────────┬──────────────► IOUT
-       IB_MIR      │  │  g ◄── vic_ota ◄─┐ │             (0.8-2.5 V, 5 pF)
-                   │  x               Z  │ │
- VIN ──► Y ┌────────────┐ XF ─── x      │ │
+ VDD ──────────────┬──────────────────────────────────────┐
+                   │ vic_mirror                           │
+ PD ─► vic_bias    │  MS ══ MO   (8 + 8 units, 10.8 kOhm each in the source)
+       IB_CCII     │  │sd     │od  (two-unit pedestals)   │
+       IB_OTA      │  MSC    MOC ──────────┬─────────────────► IOUT
+       IB_MIR      │  │  g ◄── vic_ota ◄─┐ │                (0.8-2.5 V, 5 pF)
+                   │  x    (floor on g)  Z │
+ VIN ──► Y ┌────────────┐ XF ─── x        │ │
            │  vic_ccii  ├──────────────────┘ │
-           │  CCII-     ├ Z ───────────────┘ │
-           │            ├ IOFS ──────────────┘
+           │  CCII-     ├ Z ──────────────────┘
+           │            ├ IOFS ──────────────► IOUT
            └────────────┘ XS ◄── x
                        x ── vic_rconv 20 kOhm ── RGND
 ```
@@ -21,40 +21,68 @@ Artivo sources VIN/R into an output held between 0.8 and 2.5 V, with R a 20 kOhm
 ## Operation
 
 - MS supplies the resistor node x through its cascode MSC. In vic_ccii a PMOS pair compares VIN with x and, through a gain stage, drives the gate of an NMOS follower whose source is x. The follower's current returns through the resistor, so no device at x sinks a standing current.
-- The follower's drain current is copied, in a low-voltage cascoded mirror, twice: once to Z, where it is compared with Iref (2 uA, half a bias unit), and once to IOUT.
-- Z carries Rz in series with Cz to VSS. vic_ota is a folded cascode, non-inverting from Z to g, whose output drives the gate bus of MS and MO (14 pF of gate). When MS supplies too little, the follower current rises, Z falls, g falls and MS opens.
-- Each drain node of MS and MO carries a pedestal sink of three bias units (12 uA at tt). I(MS) is then VIN/R - Iref + 12 uA at tt, and about 12 to 77 uA over the range, the corners and the crossings, so MS stays out of weak inversion. Its transconductance spreads about 2.8:1 over VIN at one corner and 5 to 6:1 across all corners.
-- The output is I(MO) less its pedestal plus the copy of the follower current: I(MOC) + I(copy) = I(MS) - 12 uA + I(follower) = I(R). Whatever current the loop leaves in the follower at any instant is therefore added back at the output, so the loop's error drops out of the transfer to first order. What remains is the copy's error: systematically 0.03% at tt, and randomly a few percent of a current that is constant at DC, so an offset of about 0.1 uA. The pedestals are equal, so they and the noise of their shared reference cancel at the output.
+- The follower's drain current is copied twice by a PMOS diode and two copies, each on a 50 kOhm source resistor: once to Z, where it is compared with Iref (2 uA, half a bias unit), and once to IOUT.
+- Z carries Rz (51 kOhm) in series with Cz (13 pF) to VSS. vic_ota is a degenerated folded cascode, non-inverting from Z to g, whose output drives the gate bus of MS and MO (about 14 pF). When MS supplies too little, the follower current rises, Z falls, g falls and MS opens.
+- Each drain node of MS and MO carries a pedestal of two bias units (8 uA at tt). I(MS) is then VIN/R - Iref + 8 uA.
+- The output is I(MO) less its pedestal plus the copy of the follower current: I(MOC) + I(copy) = I(MS) - 8 uA + I(follower) = I(R). Whatever current the loop leaves in the follower is added back at the output.
 
 ## Blocks
 
 | Cell | Contents | Ports |
 |---|---|---|
 | vic_bias | cascoded beta multiplier on rppd, latched start-up, PD inverter, PD clamps | VDD VSS PD PDB IB_CCII IB_OTA IB_MIR |
-| vic_ccii | PMOS pair, gain stage, NMOS follower at X, overshoot pull-down, copies to Z and IOFS, Iref | VDD VSS Y XF XS Z IOFS IB PD PDB |
-| vic_ota | degenerated folded cascode, Z reference, Rz and Cz, Z window clamp, g clamp | VDD VSS INP OUT IB PD PDB |
+| vic_ccii | PMOS pair, gain stage, NMOS follower at X, overshoot pull-down with its copies to Z and IOUT, degenerated copies of the follower current, Iref | VDD VSS Y XF XS Z IOFS IB PD PDB |
+| vic_ota | degenerated folded cascode, Z reference, Rz and Cz, window clamp on the Cz node | VDD VSS INP OUT IB PD PDB |
 | vic_rconv | 20 kOhm rppd, eight 2.5 kOhm segments with end dummies | TOP BOT VSS |
-| vic_mirror | MS and MO as 8 unit instances each, cascodes, cascode bias from a replica of MS, pedestal sinks | VDD VSS G XD OUT IB PD PDB |
-| vic_core | the five blocks, each loop node brought out as a port pair | VDD VSS VIN IOUT PD RGND GO GM XN XS |
-| vic | vic_core with GO = GM (net g) and XN = XS (net x) | VDD VSS VIN IOUT PD RGND |
+| vic_mirror | MS and MO as 8 degenerated unit instances each, cascodes, cascode bias from a replica of MS, pedestal sinks, floor on I(MS) and on the cascode gate | VDD VSS G XD OUT IB PD PDB |
+| vic_core | the four drawn cells, each loop node brought out as a port pair | VDD VSS VIN IOUT RGND GO GM XN XS PD PDB IB_CCII IB_OTA IB_MIR |
+| vic_open, vic | vic_bias beside vic_core; vic joins GO to GM (net g) and XN to XS (net x) | VDD VSS VIN IOUT PD RGND |
 
 Every IB output of vic_bias sources 4 uA at tt (3.1 to 6.1 uA over the corners and crossings) into a diode-connected sg13_hv_nmos of w = 2 um and l = 4 um in the consumer.
 
+## Noise
+
+The noise row is met at 75.6 nV/rtHz. The noise notes give the breakdown and each attempt. In short:
+
+- Every MS and MO unit has its own 10.8 kOhm source resistor. For the 92 mV it drops at 68 uA (ss, 125 C, low resistance), it lowers the mirror's noise more than the same headroom spent on overdrive, because its voltage grows with I rather than with sqrt(I). It also divides the units' own mismatch and flicker by 1 + gm*Rs.
+- The follower diode and its copy to IOUT, whose noise reaches the output whole, sit on 50 kOhm source resistors. A cascode did not fit under IOUT at 2.5 V, VDD 3.0 V.
+- The conveyor's pair (96u/2u at 12 uA a side) and loads (8u/4u) are larger and carry more current than in the first landing. Larger loads put the first stage's mirror pole under the follower loop's crossover.
+
 ## Loop
 
-The loop has two integrators, Cz (13 pF) on Z and the gate bus on g, and one zero from Rz (34 kOhm). Its unity-gain frequency follows gm(MS) and lies near 1.2 to 2.6 MHz at tt. The non-dominant poles are the follower loop at x (its own unity-gain frequency near 20 MHz), the follower drain and Z-copy nodes, and the folding nodes of the OTA.
+The loop has two integrators, Cz on Z and the gate bus on g, and one zero from Rz near 0.24 MHz. The OTA's transconductance is about 9 uS at tt. The source resistors cap gm(MS) near 1/1.35 kOhm at high current, which narrows its spread over VIN and the corners. The crossover lies between 0.66 and 1.73 MHz over VIN and the four corners. The non-dominant poles are the follower loop at x (its crossover at 10.6 to 18.8 MHz), the follower drain and Z-copy nodes, and the folding nodes of the OTA.
 
-The follower loop is a two-stage amplifier around the NMOS follower, compensated by a 0.38 pF Miller capacitor with a 31 kOhm nulling resistor.
+The follower loop is a two-stage amplifier around the NMOS follower, compensated by a 0.94 pF Miller capacitor with a 31 kOhm nulling resistor.
+
+At the bottom of the THD swing the pedestals keep I(MS) at 10 uA or more. Without them the loop had no gain at 200 kHz there, the follower carried the harmonics of g, and the copy's lag let them reach the output (-51.7 dBc at slow).
 
 ## Large signals
 
-A double integrator with a zero is only conditionally stable, and the follower can only source current. Two additions keep large steps, start-up and wake-up from winding up into a limit cycle.
+A double integrator with a zero is only conditionally stable, and the follower can only source current. Four additions keep large steps, start-up, wake-up and inputs below range in hand.
 
-- A window clamp holds Z between about 0.23 V below and 0.3 V above the OTA's reference, so Cz cannot charge far while the loop slews. At the reference both clamp devices leak a few nA, which only moves the follower's standing current.
-- An NMOS pull-down at x (xmx2) is gated by the pair's first-stage output through a diode-connected device, so it carries below 1 nA in normal operation and conducts only when x overshoots VIN. Its current is mirrored into Z with the sign of a follower current that has been cut off, so Z recovers as fast as x overshoots, not at Iref.
+- A window clamp holds zz, the Cz node behind Rz, between about 0.1 V below and 0.27 V above the OTA's reference, so Cz cannot wind up while g slews. The OTA's input itself is left free, so the OTA slews g down at its full 16 uA tail. Rising, g moves with at most about 6 uA, because Z can only rise by Rz times the current into it, so a recovery after MS overshoots rests on the pull-down below.
+- An NMOS pull-down at x (xmx2), gated by the pair's first-stage output through a diode, conducts when x overshoots VIN. Its current is mirrored into Z with the sign of a follower current that has been cut off, so Z recovers as fast as x overshoots, and a second copy takes the same current out of IOUT, so the output stays at VIN/R during the overshoot. In normal operation it carries 2 nA at tt and 0.16 uA at fast, VIN 1.1 V.
+- A clamp pulls g down once it rises above r1, the gate of a replica of MS at a small current, and a second one holds the cascode gate below r1. After PD, g and the cascode gate therefore drop from VDD as soon as the bias is up. The G clamp leaks up to about 2 uA into g at VIN 0.1 V and 125 C. Its floor is set where the clamp's current equals the OTA's pull-up, which leaves I(MS) at 2.2 to 5.8 uA, below the 10.5 uA that the pedestals give in range (review row C3).
+- The follower's current is limited to about 18 uA by its degenerated diode. During a wake it saturates there until MS takes over.
 
-Without the pull-down, a power-up at tt ended in a 1.6 MHz limit cycle of the follower loop. Without its return to Z, a wake-up at VIN = 0.1 V drove 380 uA into the resistor before it settled.
+The results against our own aims (20% overshoot, no reversal, 5 us recovery), from the wake, startup and below benches at the four corners:
+
+| Case | Recovery | Peak over final | Reversed output |
+|---|---|---|---|
+| PD release, VIN 1.0 V | 1.62 to 3.00 us | 1.25 to 1.57 | none |
+| 1 us supply ramp, VIN 0.1 and 1.0 V, IOUT 2.5 V | 2.2 to 3.7 us | 2.16 to 2.25 | none |
+| VIN 0.1 to 0 to 0.1 V, IOUT 0.8 and 2.5 V | 2.1 to 3.3 us | 1.3 to 3.6 | 0 to 219 nA steady at 0 V (slow); up to 16.8 uA for about 20 ns at the return edge (slow_cold) |
+
+The peaks and the reversal miss our aims and are on the pending list. At VIN 0 V the pedestals exceed the floor, so sd and od fall to about 0.1 V and the output rests near zero. The small steady reversal is the pull-down's copy at IOUT, which takes the leakage that the pull-down removes from x at 125 C. The glitch at the return edge comes from the follower loop, which was cut off while x sat above VIN and overshoots to about 68 uA for 20 ns when it recovers.
+
+## Offset
+
+The untrimmed output offset is 3 sigma 192 nA at tt (offset row, 30 samples). Mismatch runs with only one group of devices drawn (20 samples at tt, VIN 0.1 to 1.1 V, IOUT 1.6 V, in a scratch deck) give a standard deviation of 61 nA for the conveyor's pair, loads and gain stage, 17 nA for the MS and MO units with their resistors, 14 nA for the pedestals and 12 nA for the follower copies, against 57 nA for everything. The conveyor's input offset, about 1.2 mV, is therefore the main source. Larger loads would take it down, but they cost the follower loop its margin (noise attempts, step 2), so we left it.
 
 ## Power-down
 
-PD high cuts every branch: the bias cell clamps its gates and pulls each IB pin to VSS, the OTA pulls g to VDD (MS and MO off) and Z to VSS, and every cascode gate is clamped to its rail. At wake-up Z starts at VSS, and the window clamp lifts it into its window while the bias comes up.
+PD high cuts every branch: the bias cell clamps its gates and pulls each IB pin to VSS, the OTA pulls g to VDD (MS and MO off) and Z to VSS, the floor clamps are switched off, and every cascode gate is clamped to its rail. At wake-up the floor clamps pull g and the cascode gate down from VDD, and the lower window clamp lifts zz into its window.
+
+## Verification outside CI
+
+`make crossings` runs every block bench and the macro's func, gm, loop, wake, startup and below benches at ss, -40 C and 125 C with bcs resistance, ff at 3.0 V and 125 C, and ff at -40 C, on the schematic, and writes build/crossings/table.md. The crossings notes record its last run.
