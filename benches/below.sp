@@ -1,4 +1,5 @@
 * below: the input falls below its range to 0 V and returns to 0.1 V
+.include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
 .param vout=2.5
@@ -16,7 +17,7 @@ xdut vdd 0 vin iout pd rgnd vic
 
 .control
 save i(vout) i(vrgnd)
-tran 10n 60u 0 10n
+tran 10n 60u 0 50n
 let iout = i(vout)
 
 * The macro wakes from PD at 1 us; the first 20 us are not judged.

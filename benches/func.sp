@@ -17,7 +17,7 @@ vrgnd rgnd 0 0
 xdut vdd 0 vin iout pd rgnd vic
 
 .control
-tran 10n 44u
+tran 10n 44u 0 50n
 let iout = i(vout)
 let rnow = v(xdut.x) / i(vrgnd)
 

@@ -1,4 +1,5 @@
 * gm: slope of IOUT over VIN = 0.1 to 1.1 V against 1/R of the run's own resistor
+.include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
 .param vout=1.6

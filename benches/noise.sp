@@ -1,4 +1,5 @@
 * noise: input-referred noise at 10 kHz, input at 0.6 V
+.include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
 vdd vdd 0 {vdd}

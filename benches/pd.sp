@@ -1,4 +1,5 @@
 * pd: supply current in power-down, VIN = 1.1 V, output held at 0.8 V
+.include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
 vdd vdd 0 {vdd}

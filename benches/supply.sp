@@ -1,4 +1,5 @@
 * supply: average supply current at VIN = 0.6 V
+.include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
 vdd vdd 0 {vdd}

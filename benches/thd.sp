@@ -1,4 +1,5 @@
 * thd: 100 kHz, 500 mV peak about 0.6 V, output at 1.6 V, coherently sampled
+.include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
 vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 * wake: PD falls with VIN = 1.0 V, output within 1% of its final value
+.include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
 .param vout=1.6
@@ -15,7 +16,7 @@ vrgnd rgnd 0 0
 xdut vdd 0 vin iout pd rgnd vic
 
 .control
-tran 5n 30u 0 5n
+tran 5n 30u 0 20n
 meas tran final avg i(vout) from=28u to=30u
 let error = abs(i(vout) / final - 1)
 meas tran settled when error=0.01 cross=last
