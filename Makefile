@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/vic_*.py))
 
-.PHONY: test tt signoff blocks crossings layout rules clean
+.PHONY: test tt signoff blocks crossings layout picture rules clean
 
 # Unit tests of the measurement package
 test:
@@ -42,6 +42,10 @@ build/gds/%.gds: layout/%.py
 
 # The core places the four drawn cells as they are built.
 build/gds/vic_core.gds: $(filter-out build/gds/vic_core.gds,$(LAYOUTS))
+
+# The committed picture of the core, doc/vic_core.png
+picture: build/gds/vic_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
 # The project's own LU.b and wide-metal spacing checks on every drawn GDS
 rules:
