@@ -13,7 +13,7 @@ test:
 	python3 -m pytest -q tests
 
 # The macro at the typical corner: the input staircase after a PD release
-tt:
+tt: layout
 	signoff sim signoff/vic.toml func --corner tt
 
 # Every configuration, whole; fails on SIGNOFF FAIL or ERROR

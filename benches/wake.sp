@@ -23,6 +23,14 @@ meas tran settled when error=0.01 cross=last
 meas tran peak max i(vout) from=2.005u to=30u
 let t_wake_us = 1e6 * (settled - 2.005u)
 let peak_ratio = peak / final
-print t_wake_us peak_ratio
+
+* A macro that never wakes would settle at once on a final value of zero.
+* Below 40 uA (1.0 V over the largest resistor, 23 kOhm, with margin) the
+* whole run after PD counts as not woken.
+let i_final_ua = 1e6 * final
+if i_final_ua < 40
+  let t_wake_us = 28
+end
+print t_wake_us peak_ratio i_final_ua
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and every fault they could show is a row below. A later change of the architecture (the pedestals, the copy of the follower current at the output, the Z window clamp and the overshoot pull-down) was read again in the same way, and its findings are the R rows. Every figure comes from ``signoff run signoff/vic.toml`` on the schematic netlists, unless the row says otherwise.
+The plan was read by reviewers who had only the specification and the plan, and every fault they could show is a row below. A later change of the architecture (the pedestals, the copy of the follower current at the output, the Z window clamp and the overshoot pull-down) was read again in the same way, and its findings are the R rows. Every figure comes from ``signoff run signoff/vic.toml`` with the core drawn and extracted and vic_bias as a schematic, at the four corners, unless the row says otherwise. The crossings are the runs of ``make crossings`` on the schematic, recorded in the crossings notes.
 
 .. list-table::
    :header-rows: 1
@@ -16,97 +16,97 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - A class-A sink at x with VDS = VIN droops by exp(-VDS/Ut), 5.4% of 5 uA at 0.1 V and 125 C, which the loop passes into the output.
      - blocks thd, gm
      - No standing sink at x. An NMOS follower sources x, and its current returns through the resistor. The overshoot pull-down at x carries below 1 nA in normal operation.
-     - gm at slow: 0.090%. thd at slow: -75.3 dBc.
+     - gm: at most 0.102% (fast). thd: -64.1 (slow) to -70.5 dBc.
    * - DR2
      - MO and MOC sized at -40 C need 0.55 to 0.61 V at 125 C against 0.5 V of headroom at IOUT = 2.5 V.
      - blocks gm at 2.5 V
      - MS, MO and their cascodes are sized at ss, 3.0 V, 125 C and 68 uA; the cascode bias comes from a replica of MS.
-     - gm at slow, IOUT 2.5 V: 0.090%. Mirror block bench at ss, 125 C, bcs resistance: MOC keeps 44 mV of saturation margin (block bench, not the macro). The macro at that crossing is not run yet (pending).
+     - gm at IOUT 2.5 V: at most 0.102% (fast). Crossing ss, 125 C, bcs (schematic): gm 0.055%. The source resistors and the pedestals take their share of the headroom there: in an operating-point check at VIN 1.1 V (schematic) MO keeps 68 mV of saturation margin and MOC sits 11 mV inside PSP's saturation voltage, which moves full scale by 0.06%.
    * - DR3
      - A Miller capacitor from g back to Z is positive feedback with a CCII- and a PMOS supply device.
      - blocks the fallback
      - No capacitor from g to Z; the gate bus is the integrator on g.
-     - The loop bench prints sign = 1 at all 24 points.
+     - The loop bench prints sign = 1 at all 24 points (read in the run's loop figures).
    * - DR4
      - The gate bus of MS and MO is 4 to 16 pF, not 1 to 2 pF.
      - risks pm, thd
      - Counted in the loop: the gate bus is 14 pF with no extra capacitor.
-     - pm: at least 56.4 deg. wake: at most 3.18 us.
+     - Cg of 4.7 pF is now added on g. pm: at least 57.2 deg. wake: at most 2.88 us.
    * - DR5
      - gm(MS) spreads about 3x over VIN and temperature; a loop set at one point has 24 to 35 deg at the other end.
      - blocks pm
      - Three-unit pedestals keep I(MS) between 14 and 70 uA, and the zero sits below the least crossover.
-     - pm at every corner and VIN 0.1, 0.6, 1.1 V: 56.4 to 64.6 deg; crossover 0.90 to 2.80 MHz. The crossing ss, -40 C, bcs resistance is not run yet (pending).
+     - pm at every corner and VIN 0.1, 0.6, 1.1 V: 57.2 to 61.4 deg. Crossings (schematic): 60.5 deg or more.
    * - DR6
      - Near 5 uA MS is in moderate inversion, so the open-loop harmonics are -14 and -24 dB and the plan's loop lands at -50 to -58 dBc.
      - risks thd
      - Pedestals keep MS in strong inversion, and the follower current is copied to the output, so the loop's error drops out of the transfer. The loop gain targets of 50 dB at 200 kHz are therefore not needed and not met (17.7 to 28.8 dB).
-     - thd: -68.3 dBc (fast) to -85.2 dBc (tt).
+     - thd: -64.1 dBc (slow) to -70.5 dBc.
    * - DR7
      - MS and MO at 600 um2 with the first budget give 81 nV/rtHz against 80.
      - risks noise
      - Not fixed. MS and MO at 2400 um2 a side give 81 nV/rtHz alone at the overdrive that the headroom allows.
-     - noise at tt: 113.9 nV/rtHz, missed, pending.
+     - noise at tt: 75.5 nV/rtHz, met (see L1).
    * - DR8
      - 600 um2 with the kit's per-instance L error gives a worst slope error of 0.55 to 0.70% over 30 samples.
      - risks gm_mc
      - MS and MO each eight unit instances of 300 um2.
-     - gm_mc: at most 0.479% over 4 corners, 3 IOUT levels and 30 samples.
+     - gm_mc: at most 0.245% over 4 corners, 3 IOUT levels and 30 samples.
    * - DR9
      - While MS is off, Cz winds up and returns only through Iref; wake-up takes 2 to 5 us more.
      - risks wake
      - A window clamp on Z, and the overshoot pull-down's current returned to Z.
-     - wake: 1.74 to 3.18 us. Crossings are not run yet (pending).
+     - wake: 1.77 to 2.88 us. Crossings (schematic): met, peaks over 1.2 listed (wake_peak).
    * - DR10
      - A slow supply ramp timed from its start exceeds 5 us, and timed from its end gives zero or less.
      - blocks startup
      - A 1 us ramp timed from its start, and a 100 us ramp checked at its end; the larger figure is printed.
-     - startup: at most 1.01 us.
+     - startup: at most 1.04 us.
    * - DR11
      - Against a nominal 20 kOhm, the resistor's own spread fails the 2% error.
      - blocks func
      - func compares IOUT with VIN/R of the resistor in the same run.
-     - func: at most 0.072%.
+     - func: at most 0.038%.
    * - DR12
      - At the fast corner's least current, MS needs g within 0.40 V of VDD.
      - risks gm, thd
      - The pedestal raises the least I(MS) to about 14 uA, so g stays at least 0.51 V below VDD (mirror block bench).
-     - gm at fast: 0.073%. pm at fast, VIN 0.1 V: 56.4 deg.
+     - gm at fast: 0.102%. pm at fast: 57.2 deg or more.
    * - DR13
      - A probe at XN and XS opens both loops, so its margin reads neither loop alone.
      - risks buffer_pm
      - The follower probe holds g on 1 F, which opens the main loop for AC; the main probe keeps the follower closed.
-     - buffer_pm: 68.8 to 77.3 deg.
+     - buffer_pm: 64.4 to 78.6 deg.
    * - S1
      - With Iref of 2 uA and no pedestal, gm(MS) spreads more than 10:1 and no zero gives both the loop gain for THD and 55 deg.
      - blocks pm, thd
      - Equal three-unit pedestals are part of the baseline, and the follower-current copy at the output removes the need for loop gain at 200 kHz.
-     - pm: 56.4 to 64.6 deg; thd: at most -68.3 dBc.
+     - The pedestals are now two units (L1). pm: 57.2 to 61.4 deg; thd: at most -64.1 dBc.
    * - S2
      - The hold on Z ends before MS conducts, so Cz winds up during wake-up and wake-up exceeds 5 us.
      - risks wake
      - A window clamp holds Z near the OTA reference in every state with the bias up, and the overshoot current is returned to Z.
-     - wake at VIN 1.0 V: at most 3.18 us. Without the return to Z, a release at VIN 0.1 V overshot to 387 uA (Design failures, Wake-up windup of Cz).
+     - wake at VIN 1.0 V: at most 2.88 us. Without the return to Z, a release at VIN 0.1 V overshot to 387 uA (Design failures, Wake-up windup of Cz).
    * - S3
      - The four drawn cells are never assembled, so the extracted rows omit the wiring between them, and a short between cells passes every cell's own LVS.
      - blocks the extracted rows
-     - Not built yet: the core layout, with the loop nodes as pin pairs, is on the pending list.
-     - pending: layout_core.
+     - The core is drawn by one script that places the four cells and wires them, with GO/GM and XN/XS as separate pins, and every locked row runs on its extraction.
+     - LVS of vic_core (its analog configuration) and every row of signoff/vic.toml.
    * - R1
      - The Z window limits the OTA's input to 0.23 V, so g slews at about 2 uA into 14 pF after a PD release; by hand this gives 6.1 to 7.0 us at slow_cold with the first plan's other allowances.
      - blocks wake (by estimate)
      - None yet: the simulated wake-up meets the row with 1.8 us to spare, because the follower's current during the slew pulls Z to the clamp and the pull-down return speeds the recovery. Moving the clamp to the Cz node and a slew boost on g remain the options.
-     - wake at VIN 1.0 V: 1.74 to 3.18 us at the four corners; at slow_cold with IOUT at 0.8 and 2.5 V, 3.20 and 3.18 us (``signoff sim`` of the wake bench). Crossings not run yet (pending).
+     - The window clamps now act on the Cz node and leave the OTA's input free (L2). wake at VIN 1.0 V: 1.77 to 2.88 us.
    * - R2
      - The pedestals raise I(MS) and I(MO) at VIN 0.6 V from 28 to 40 uA, so MS and MO alone give 91.5 nV/rtHz, and undegenerated sinks would add 80 nV/rtHz.
      - blocks noise
      - Not fixed. The sinks are already degenerated by 200 kOhm rppd each. MS and MO cannot reach the budget at the overdrive that 0.5 V of output headroom allows.
-     - noise at tt: 113.9 nV/rtHz, missed, pending.
+     - noise at tt: 75.5 nV/rtHz with two-unit pedestals and source resistors on MS and MO (L1).
    * - R3
      - Across corners gm(MS) spreads 5 to 6:1 (173 to 1030 uS), so the crossover at slow_cold and at the cold crossings reaches 4 MHz, near the follower loop.
      - risks pm
-     - None yet; the four corners meet the row. The cold crossings with bcs resistance are the worst case and are not run yet.
-     - pm: 56.4 to 64.6 deg at the four corners, crossover at most 2.80 MHz (slow_cold, VIN 1.1 V). Crossings pending.
+     - The source resistors cap gm(MS) near 1/1.35 kOhm, and Cg lowers the crossover.
+     - pm: 57.2 deg or more at the four corners (extracted); 60.5 deg or more at the crossings (schematic).
    * - R4
      - With the loop's error copied out, THD comes from the capacitive current at x and the copy path's dynamics, which a model built on loop gain and the harmonics of g would miss by far more than 3 dB.
      - risks model_thd
@@ -116,27 +116,27 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - With the bias at 3.1 to 6.1 uA and R at 17.8 to 22.4 kOhm, I(MS) runs from 12 to 77 uA, not 14 to 70 uA; MOC then keeps saturation only at 0.15 V of saturation voltage.
      - minor
      - The range is corrected in the design notes. MOC is sized for 0.148 V at 60 uA hot.
-     - gm at slow, IOUT 2.5 V: 0.090%. The crossing ss, 125 C, bcs is not run yet (pending).
+     - gm at IOUT 2.5 V: at most 0.102%; at the crossing ss, 125 C, bcs: 0.055% (schematic).
    * - R6
      - A 2 uA copy pair of small area has a random ratio error of a few percent, so the copy's error is not below 0.1%.
      - minor
      - The claim is corrected: the random part is an offset, since the follower current is constant at DC.
-     - offset, 3 sigma: at most 342 nA over the corners.
+     - offset, 3 sigma: at most 226 nA over the corners; the conveyor's input offset is its main source (design notes).
    * - L1
      - At tt, VIN 0.6 V, 10 kHz the first landing gave 113.9 nV/rtHz: the MS and MO units 75 nV of channel noise and 34 nV of flicker, the conveyor's loads 55 nV of flicker, the follower copy 32 nV, the pair 30 nV.
      - blocks noise
      - Source resistors on every MS and MO unit (1.35 kOhm a side), pedestals cut from three units to two, a larger conveyor pair and loads with a faster first stage, and 50 kOhm source resistors on the follower diode and its copies. The attempts and the breakdown are in the noise notes.
-     - noise at tt: 75.6 nV/rtHz (schematic).
+     - noise at tt: 75.6 nV/rtHz on the schematic, 75.5 nV/rtHz with the core extracted.
    * - L2
      - PD release at VIN 1.0 V: IOUT peaked at 180 uA (tt) and 220 uA (slow_cold) against 50 uA, with x at 2.5 to 2.9 V.
      - risks wake, reliability
-     - A floor on I(MS) and on the cascode gate, the window clamps moved to the Cz node, and the pull-down current at x taken out of IOUT. The peak is down to 1.23 to 1.49 times the final value; the aim of 1.2 is not met, the row is pending.
-     - wake_peak (own row): 1.23 (fast) to 1.49 (slow_cold), schematic; wake at most 2.72 us.
+     - A floor on I(MS) and on the cascode gate, the window clamps moved to the Cz node, and the pull-down current at x taken out of IOUT. The peak is down to 1.20 to 1.35 times the final value, which misses the aim of 1.2, so the row is pending.
+     - wake_peak (own row): 1.20 to 1.35 (slow_cold); wake at most 2.88 us.
    * - L3
      - VIN from 0.1 V to 0 V: MS and MO turned off, the pedestals pulled sd and od down, and the output reversed to -5.5 uA (slow_cold) and -7.9 uA (ff, 3.0 V, 125 C); back at 0.1 V it peaked 6 to 9 times its final value and settled in 5.4 to 6.8 us.
      - blocks function below range
-     - The floor on I(MS) (about 0.5 uA) and the clamp on the cascode gate keep G and vc near their running levels. The pedestals still exceed the floor, so sd and od fall to about 0.1 V at 0 V input, and the recovery takes 2.1 to 3.3 us. The steady output at 0 V is 0 to 0.21 uA reversed (slow, IOUT 2.5 V, through the pull-down's copy), and the return edge gives a glitch of up to -15 uA for about 20 ns (slow_cold); both are pending.
-     - below bench (own rows): recovery 2.1 to 3.3 us; steady reversal 0 to 214 nA; glitch up to 14.9 uA (schematic).
+     - The floor on I(MS) and the clamp on the cascode gate keep G and vc near their running levels. The pedestals still exceed the floor, so sd and od fall to about 0.1 V at 0 V input. The steady output at 0 V is 0 to 28 nA reversed (slow, IOUT 2.5 V, through the pull-down's copy), and the return edge gives a glitch of up to 9.4 uA reversed for about 20 ns (slow_cold); both are pending.
+     - below bench (own rows): recovery 2.60 to 3.98 us; steady reversal 0 to 28 nA; glitch 0.18 to 9.4 uA.
    * - L4
      - The upper Z clamp's PMOS sat in an n-well on VDD, so the body effect put it 0.41 to 0.51 V above zref instead of 0.3 V.
      - risks wake
@@ -146,12 +146,12 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - A 1 us supply ramp at slow_cold, VIN 0.1 V, IOUT 2.5 V: IOUT peaked at 18 times its final value and settled 5.09 us after the ramp's start.
      - risks startup, reliability
      - The same floor as L3. The startup bench also prints IOUT's settling time and its peak at VIN 0.1 and 1.0 V.
-     - startup_iout (own row): 2.63 to 3.48 us; startup_peak: 1.64 to 1.84, pending (schematic, tt and slow_cold).
+     - startup_iout (own row): 2.44 to 3.60 us; startup_peak: 1.72 to 2.29, pending.
    * - C1
      - The plan sets the phase margin at the largest gm(MS), ss at -40 C with low resistance, which the four CI corners do not contain; scaling from the CI corners gives 54.0 to 57.9 deg there by estimate.
      - risks pm
      - Run at the crossings; the margin there is 57.9 deg or more on the schematic, so no change was made before extraction.
-     - crossings (schematic): pm 58.6 deg at ss, -40 C, bcs and 57.9 deg at ff, -40 C, both at VIN 1.1 V. The extracted core is judged at the four CI corners.
+     - crossings (schematic, before Cg): pm 58.6 deg at ss, -40 C, bcs and 57.9 deg at ff, -40 C, both at VIN 1.1 V; after Cg, 60.5 deg or more. The extracted core is judged at the four CI corners.
    * - C2
      - INP is free only for g falling. When g must rise after an overshoot, INP sits at most Rz times the current into Z above the Cz clamp, so the OTA pulls g up with about 6 uA, and the recovery rests on the pull-down's copy into Z.
      - minor
@@ -165,5 +165,5 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - C4
      - Bias start-up takes 0.84 to 1.01 us against the plan's own 1 us allowance in the wake budget.
      - minor
-     - None: the locked start-up row is 5 us, and the wake row, which contains the bias start, is met at 2.72 us or less.
+     - None: the locked start-up row is 5 us, and the wake row, which contains the bias start, is met at 2.88 us or less.
      - startup and wake rows.

@@ -28,33 +28,36 @@ The core is a current-feedback OTA (The Current-Feedback OTA, Sections 3 and 4):
 
 ## Results
 
-Every figure below comes from `signoff run signoff/vic.toml`, simulated on the schematic netlists (no block is drawn yet), over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The worst value over the corners and conditions is given.
+Every figure below comes from `signoff run signoff/vic.toml` with the core (vic_ccii, vic_ota, vic_rconv, vic_mirror and Cg) drawn and extracted, and vic_bias simulated as a schematic beside it, over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The worst value over the corners and conditions is given.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| func_tt, error of full scale | 2 % | 0.0067 % | tt |
-| func, error of full scale | 2 % | 0.072 % | fast |
-| gm, slope error against 1/R | 1 % | 0.198 % | tt, IOUT at 2.5 V |
-| gm_mc, 30 mismatch samples | 1 % | 0.479 % | slow_cold, IOUT at 2.5 V |
-| offset, 3 sigma (reported only) | none | 342 nA | fast |
-| thd at 100 kHz | -60 dBc | -68.3 dBc | fast |
-| thd stretch | -70 dBc | -68.3 dBc, missed | fast |
-| noise at 10 kHz | 80 nV/rtHz | 113.9 nV/rtHz, missed | tt |
-| pm, main loop | 55 deg | 56.4 deg | fast, VIN 0.1 V |
-| buffer_pm, follower loop | 55 deg | 68.8 deg | fast, VIN 0.1 V |
-| startup | 5 us | 1.01 us | slow_cold |
-| wake, to 1% | 5 us | 3.18 us | slow_cold |
-| idd at VIN 0.6 V | 0.5 mA | 0.236 mA | tt |
-| ipd | 1 uA | 0.052 uA | fast |
+| func_tt, error of full scale | 2 % | 0.0066 % | tt |
+| func, error of full scale | 2 % | 0.038 % | fast |
+| gm, slope error against 1/R | 1 % | 0.102 % | fast, IOUT at 2.5 V |
+| gm_mc, 30 mismatch samples | 1 % | 0.245 % | fast, IOUT at 2.5 V |
+| offset, 3 sigma (reported only) | none | 226 nA | |
+| thd at 100 kHz | -60 dBc | -64.1 dBc | slow |
+| thd stretch | -70 dBc | -64.1 dBc, missed | slow |
+| noise at 10 kHz | 80 nV/rtHz | 75.5 nV/rtHz | tt (75.6 on the schematic) |
+| noise stretch | 45 nV/rtHz | 75.5 nV/rtHz, missed | tt |
+| pm, main loop | 55 deg | 57.2 deg | fast, VIN 1.1 V |
+| buffer_pm, follower loop | 55 deg | 64.4 deg | fast, VIN 1.1 V |
+| startup | 5 us | 1.04 us | slow_cold |
+| wake, to 1% | 5 us | 2.88 us | slow_cold |
+| idd at VIN 0.6 V | 0.5 mA | 0.237 mA | tt |
+| ipd | 1 uA | 0.037 uA | fast |
 | model_thd | 3 dB | not built | |
+
+The configuration also holds our own aims for large signals: an overshoot of at most 20%, no reversed output and a recovery within 5 us, after PD, a supply ramp and an input step below range. The recoveries are met (3.98 us at most). The overshoots (1.35 after PD, 2.29 after a supply ramp) and the reversed output below range (28 nA steady, a 9.4 uA glitch of about 20 ns) are not, and are listed in signoff/pending. Each drawn cell and the core pass their own configurations of kind analog (DRC, LVS and one row on the block alone), and the project's own LU.b and wide-metal checks (`make rules`) pass on every GDS. At the crossings of the ranges, run once outside CI with `make crossings` on the schematic, every limit holds (doc/crossings.md).
 
 signoff/pending lists every row that is not met, and every part that is not built yet, with its reason.
 
 ## Set-up
 
-The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`), ngspice with the IHP SG13G2 kit under PDK_ROOT, and Python 3 with numpy and scipy. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on this machine (read `signoff help`), ngspice and KLayout with the IHP SG13G2 kit under PDK_ROOT, and Python 3 with numpy, scipy and the klayout module. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Run the macro at the typical corner (the input staircase after a PD release):
+Run the macro at the typical corner (the drawn cells are built first, then the input staircase after a PD release):
 
     make tt
 
@@ -62,15 +65,16 @@ Pass the tests (the measurement package):
 
     python3 -m pip install -e ".[test]" && make test
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every GDS (`make layout`), runs the rule checks (`make rules`), then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make blocks` and `make crossings` run the block benches outside CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block, with vic_core and vic above them |
-| benches/ | one ngspice deck a row of the specification, the loop bench's script, and block benches in blocks/ |
-| artivo/ | coherent-sampling THD, Tian loop-gain extraction and ngspice data readers |
-| tests/ | pytest tests of artivo, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes, the design review table and the design failures |
+| cells/ | one hand-written SPICE subcircuit a block, with vic_core (the drawn core) and vic above them |
+| layout/ | one KLayout script a drawn cell, from the kit's PCells, the core's script, and the picture of the core |
+| benches/ | one ngspice deck a row, the loop bench's script, block benches in blocks/, and the block and crossing configuration |
+| artivo/ | coherent-sampling THD, Tian loop-gain extraction, ngspice data readers and the LU.b and wide-metal rule checks |
+| tests/ | pytest tests of artivo, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | the macro's configuration, one configuration a drawn cell, the locked limits and the pending list |
+| doc/ | design notes, noise notes, crossings, the design review table, the design failures and notes per block |

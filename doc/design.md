@@ -1,6 +1,6 @@
 # Artivo design notes
 
-Artivo sources VIN/R into an output held between 0.8 and 2.5 V, with R a 20 kOhm rppd resistor. The core is a current-feedback OTA (The Current-Feedback OTA, Sections 3 and 4): a CCII- forces VIN onto the resistor, and a loop adjusts the supply PMOS MS until the conveyor's buffer carries only a small fixed current Iref. A cascoded PMOS mirror copies I(MS) to the output, and a copy of the buffer's own current is added there, so the loop's error drops out of the transfer. Unless a figure names another run, it comes from `signoff sim signoff/vic.toml BENCH --corner C` on the schematic netlists of this landing, at tt.
+Artivo sources VIN/R into an output held between 0.8 and 2.5 V, with R a 20 kOhm rppd resistor. The core is a current-feedback OTA (The Current-Feedback OTA, Sections 3 and 4): a CCII- forces VIN onto the resistor, and a loop adjusts the supply PMOS MS until the conveyor's buffer carries only a small fixed current Iref. A cascoded PMOS mirror copies I(MS) to the output, and a copy of the buffer's own current is added there, so the loop's error drops out of the transfer. Unless a figure names another run, it comes from `signoff run signoff/vic.toml` with the core drawn and extracted (vic_bias stays a schematic), over the four corners.
 
 ```
  VDD ──────────────┬──────────────────────────────────────┐
@@ -22,7 +22,7 @@ Artivo sources VIN/R into an output held between 0.8 and 2.5 V, with R a 20 kOhm
 
 - MS supplies the resistor node x through its cascode MSC. In vic_ccii a PMOS pair compares VIN with x and, through a gain stage, drives the gate of an NMOS follower whose source is x. The follower's current returns through the resistor, so no device at x sinks a standing current.
 - The follower's drain current is copied twice by a PMOS diode and two copies, each on a 50 kOhm source resistor: once to Z, where it is compared with Iref (2 uA, half a bias unit), and once to IOUT.
-- Z carries Rz (51 kOhm) in series with Cz (13 pF) to VSS. vic_ota is a degenerated folded cascode, non-inverting from Z to g, whose output drives the gate bus of MS and MO (about 14 pF). When MS supplies too little, the follower current rises, Z falls, g falls and MS opens.
+- Z carries Rz (51 kOhm) in series with Cz (13 pF) to VSS. vic_ota is a degenerated folded cascode, non-inverting from Z to g, whose output drives the gate bus of MS and MO (about 14 pF) and Cg (4.7 pF to VDD, in the core). When MS supplies too little, the follower current rises, Z falls, g falls and MS opens.
 - Each drain node of MS and MO carries a pedestal of two bias units (8 uA at tt). I(MS) is then VIN/R - Iref + 8 uA.
 - The output is I(MO) less its pedestal plus the copy of the follower current: I(MOC) + I(copy) = I(MS) - 8 uA + I(follower) = I(R). Whatever current the loop leaves in the follower is added back at the output.
 
@@ -35,7 +35,7 @@ Artivo sources VIN/R into an output held between 0.8 and 2.5 V, with R a 20 kOhm
 | vic_ota | degenerated folded cascode, Z reference, Rz and Cz, window clamp on the Cz node | VDD VSS INP OUT IB PD PDB |
 | vic_rconv | 20 kOhm rppd, eight 2.5 kOhm segments with end dummies | TOP BOT VSS |
 | vic_mirror | MS and MO as 8 degenerated unit instances each, cascodes, cascode bias from a replica of MS, pedestal sinks, floor on I(MS) and on the cascode gate | VDD VSS G XD OUT IB PD PDB |
-| vic_core | the four drawn cells, each loop node brought out as a port pair | VDD VSS VIN IOUT RGND GO GM XN XS PD PDB IB_CCII IB_OTA IB_MIR |
+| vic_core | the four drawn cells and Cg, each loop node brought out as a port pair | VDD VSS VIN IOUT RGND GO GM XN XS PD PDB IB_CCII IB_OTA IB_MIR |
 | vic_open, vic | vic_bias beside vic_core; vic joins GO to GM (net g) and XN to XS (net x) | VDD VSS VIN IOUT PD RGND |
 
 Every IB output of vic_bias sources 4 uA at tt (3.1 to 6.1 uA over the corners and crossings) into a diode-connected sg13_hv_nmos of w = 2 um and l = 4 um in the consumer.
@@ -50,7 +50,9 @@ The noise row is met at 75.6 nV/rtHz. The noise notes give the breakdown and eac
 
 ## Loop
 
-The loop has two integrators, Cz on Z and the gate bus on g, and one zero from Rz near 0.24 MHz. The OTA's transconductance is about 9 uS at tt. The source resistors cap gm(MS) near 1/1.35 kOhm at high current, which narrows its spread over VIN and the corners. The crossover lies between 0.66 and 1.73 MHz over VIN and the four corners. The non-dominant poles are the follower loop at x (its crossover at 10.6 to 18.8 MHz), the follower drain and Z-copy nodes, and the folding nodes of the OTA.
+The loop has two integrators, Cz on Z and the gate bus with Cg on g, and one zero from Rz near 0.24 MHz. The OTA's transconductance is about 9 uS at tt. The source resistors cap gm(MS) near 1/1.35 kOhm at high current, which narrows its spread over VIN and the corners. The crossover lies between 0.66 and 1.73 MHz over VIN and the four corners on the schematic, lower with Cg on the extracted core. The non-dominant poles are the follower loop at x (its crossover at 10.6 to 18.8 MHz), the follower drain and Z-copy nodes, and the folding nodes of the OTA.
+
+Cg was added once the core was drawn. The extracted conveyor cost the main loop about 4 deg at fast, VIN 1.1 V (54.7 deg against 59.5 on the schematic). Raising Rz moved the crossover up with the zero and lost margin, and a third Cz would have grown the OTA cell. With 4.7 pF on g the extracted margin is 57.2 deg, for about 2 dB of THD at slow (-64.1 dBc).
 
 The follower loop is a two-stage amplifier around the NMOS follower, compensated by a 0.94 pF Miller capacitor with a 31 kOhm nulling resistor.
 
@@ -65,19 +67,19 @@ A double integrator with a zero is only conditionally stable, and the follower c
 - A clamp pulls g down once it rises above r1, the gate of a replica of MS at a small current, and a second one holds the cascode gate below r1. After PD, g and the cascode gate therefore drop from VDD as soon as the bias is up. The G clamp leaks up to about 2 uA into g at VIN 0.1 V and 125 C. Its floor is set where the clamp's current equals the OTA's pull-up, which leaves I(MS) at 2.2 to 5.8 uA, below the 10.5 uA that the pedestals give in range (review row C3).
 - The follower's current is limited to about 18 uA by its degenerated diode. During a wake it saturates there until MS takes over.
 
-The results against our own aims (20% overshoot, no reversal, 5 us recovery), from the wake, startup and below benches at the four corners:
+The results against our own aims (20% overshoot, no reversal, 5 us recovery), from the wake, ramp and below benches at the four corners, extracted:
 
 | Case | Recovery | Peak over final | Reversed output |
 |---|---|---|---|
-| PD release, VIN 1.0 V | 1.62 to 3.00 us | 1.25 to 1.57 | none |
-| 1 us supply ramp, VIN 0.1 and 1.0 V, IOUT 2.5 V | 2.2 to 3.7 us | 2.16 to 2.25 | none |
-| VIN 0.1 to 0 to 0.1 V, IOUT 0.8 and 2.5 V | 2.1 to 3.3 us | 1.3 to 3.6 | 0 to 219 nA steady at 0 V (slow); up to 16.8 uA for about 20 ns at the return edge (slow_cold) |
+| PD release, VIN 1.0 V | 1.77 to 2.88 us | 1.20 to 1.35 | none |
+| 1 us supply ramp, VIN 0.1 and 1.0 V, IOUT 2.5 V | 2.44 to 3.60 us | 1.72 to 2.29 | none |
+| VIN 0.1 to 0 to 0.1 V, IOUT 0.8 and 2.5 V | 2.60 to 3.98 us | | 0 to 28 nA steady at 0 V (slow); 0.18 to 9.4 uA for about 20 ns at the return edge (slow_cold worst) |
 
 The peaks and the reversal miss our aims and are on the pending list. At VIN 0 V the pedestals exceed the floor, so sd and od fall to about 0.1 V and the output rests near zero. The small steady reversal is the pull-down's copy at IOUT, which takes the leakage that the pull-down removes from x at 125 C. The glitch at the return edge comes from the follower loop, which was cut off while x sat above VIN and overshoots to about 68 uA for 20 ns when it recovers.
 
 ## Offset
 
-The untrimmed output offset is 3 sigma 192 nA at tt (offset row, 30 samples). Mismatch runs with only one group of devices drawn (20 samples at tt, VIN 0.1 to 1.1 V, IOUT 1.6 V, in a scratch deck) give a standard deviation of 61 nA for the conveyor's pair, loads and gain stage, 17 nA for the MS and MO units with their resistors, 14 nA for the pedestals and 12 nA for the follower copies, against 57 nA for everything. The conveyor's input offset, about 1.2 mV, is therefore the main source. Larger loads would take it down, but they cost the follower loop its margin (noise attempts, step 2), so we left it.
+The untrimmed output offset is 3 sigma 192 nA at tt and at most 226 nA over the corners and output levels (offset row, 30 samples, extracted). Mismatch runs with only one group of devices drawn (20 samples at tt, VIN 0.1 to 1.1 V, IOUT 1.6 V, in a scratch deck) give a standard deviation of 61 nA for the conveyor's pair, loads and gain stage, 17 nA for the MS and MO units with their resistors, 14 nA for the pedestals and 12 nA for the follower copies, against 57 nA for everything. The conveyor's input offset, about 1.2 mV, is therefore the main source. Larger loads would take it down, but they cost the follower loop its margin (noise attempts, step 2), so we left it.
 
 ## Power-down
 

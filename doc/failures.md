@@ -79,3 +79,15 @@ Each entry is a failure met while the first cut was built, with its cause and it
 - Seen: 26 to 44 uA in power-down.
 - Cause: Z was parked at VDD during PD, and the upper clamp, whose gate is not driven in PD, conducted from zz to VSS.
 - Fix: Z is parked at VSS again, as in the first landing.
+
+## Main-loop margin lost in the drawn conveyor
+
+- Seen: with the core drawn and extracted, the main loop kept 54.7 deg at fast, VIN 1.1 V, against 59.5 deg on the schematic.
+- Cause: swapping one extracted cell at a time into the schematic core showed the conveyor alone costing 4 deg; the mirror and the OTA cost under 0.5 deg each. Magic extracts every finger as a device of its own, with its own junctions, and the conveyor's follower and copy nodes picked up 30 to 40 fF each.
+- Fix: Cg, a 4.7 pF MIM from g to VDD in the core. The margin is 57.2 deg or more extracted; THD at slow moved from -66.1 to -64.1 dBc.
+
+## A dead macro passed the wake row
+
+- Seen: with the bias start-up's kick disabled (a planted fault), the wake bench reported 0.23 us at tt: the macro never woke, and IOUT sat within 1% of a final value of zero from the start.
+- Cause: the bench judged the settling against the run's own final value only.
+- Fix: the bench also prints the final current, and a final current under 40 uA at VIN 1.0 V counts as not woken (t_wake_us is then the whole 28 us after PD).
