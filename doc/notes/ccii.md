@@ -38,7 +38,7 @@ Two facts of LVS shaped the arrays. A MOS dummy is dropped only when its gate, s
 
 ## Wiring
 
-The wiring is drawn net by net in the script, as straight Metal1 and Metal2 runs on the 0.52 µm grid whose coordinates follow from the device straps, the pins and a fixed track for each net in each channel. There is no router. Signal wires are 0.2 µm wide with Via1 landings of 0.29 µm, and the supply spines are 0.6 µm wide.
+The wiring is drawn net by net in the script, as straight Metal1 and Metal2 runs on the 0.52 µm grid whose coordinates follow from the device straps, the pins and a fixed track for each net in each channel. Signal wires are 0.2 µm wide with Via1 landings of 0.29 µm, and the supply spines are 0.6 µm wide.
 
 - Horizontal tracks are Metal1 in the four channels between the rows. Channel F, between the bias row and the follower row, holds nq, vcn, ks and the VSS line of the follower row's sources. Channel D, between the substrate tie and the lower well tie, holds o1, nd and o2. Channel E, under the first PMOS row, holds Z, o1b and ts. Channel B, between the two PMOS rows, holds one track each for VDD, pb, vcp, Z, nxa, nd, nq, IOFS and vcn.
 - A net crosses a device row or a tie on Metal2, from a Via1 on its strap or gate landing to its track. The gate lines of the bias row and of the upper PMOS row, PD and IB over the bias row, and five tracks across the left end of the upper PMOS row to the copies, xmpb and xmpn are Metal2 as well. Each of those five nets climbs from channel B at its own x, with the higher track further right, so that no track crosses another net's climb.
@@ -78,7 +78,6 @@ The extracted figures come from `signoff run signoff/vic_ccii.toml`, which ended
 
 - Both figures are DC, so the wiring capacitance does not enter them. The small differences at 125 °C are most likely junction leakage, because the extracted netlist takes the junction areas from the drawing.
 - The extraction holds 471.8 fF of wiring. Summed over the Cw elements of build/signoff/vic_ccii/netlists/vic_ccii.spice, the nodes that the schematic once carried as estimated loads now hold o1 34.3 fF (5 fF estimated), o2 16.9 fF (10 fF), nd 33.4 fF (10 fF), ts 31.7 fF (5 fF), nq 32.9 fF (5 fF) and pb 35.1 fF (10 fF). o1b holds 30.7 fF. The parallel lines across the pair couple o1 to o1b by 9.7 fF and Y to XS by 9.6 fF, and o1 to o2 is 1.5 fF.
-- The previous drawing of this cell, with the same devices and a maze-routed wiring, held 512.7 fF, and o2 held 16.3 fF. o2 now holds 0.6 fF more on a path of about 65 µm, most of it Metal1.
 
 ## Not run
 
