@@ -25,8 +25,9 @@ signoff: layout
 
 # Block benches at tt, outside signoff
 blocks:
-	signoff sim benches/blocks.toml bias --corner tt
-	signoff sim benches/blocks.toml rconv --corner tt
+	for bench in bias rconv mirror ccii ota; do \
+		signoff sim benches/blocks.toml $$bench --corner tt || exit 1; \
+	done
 
 # Every bench of benches/blocks.toml at the crossings of the specification's
 # ranges, once before the corners are called closed; writes build/crossings/table.md

@@ -28,9 +28,10 @@ let gm_err_pct = 100 * abs(gm / conductance - 1)
 let ioffset_na = 1e9 * (mean(iout) - gm * mean(vx))
 let r_kohm = 1e-3 / conductance
 
-* The sweep continues from an operating point found by gmin stepping. A
-* dead bias would leave IOUT near zero at VIN = 0.1 V, so its value shows
-* that the sweep starts from the running state.
+* The sweep continues from the operating point that ngspice finds by itself
+* (gmin stepping on the schematic, its transient fallback on the extracted
+* core). A dead bias would leave IOUT near zero at VIN = 0.1 V, so its value
+* shows that the sweep starts from the running state.
 let i_first_ua = 1e6 * iout[0]
 print gm_err_pct ioffset_na r_kohm i_first_ua
 .endc

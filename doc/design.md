@@ -38,34 +38,34 @@ Artivo sources VIN/R into an output held between 0.8 and 2.5 V, with R a 20 kOhm
 | vic_core | the four drawn cells and Cg, each loop node brought out as a port pair | VDD VSS VIN IOUT RGND GO GM XN XS PD PDB IB_CCII IB_OTA IB_MIR |
 | vic_open, vic | vic_bias beside vic_core; vic joins GO to GM (net g) and XN to XS (net x) | VDD VSS VIN IOUT PD RGND |
 
-Every IB output of vic_bias sources 4 uA at tt (3.1 to 6.1 uA over the corners and crossings) into a diode-connected sg13_hv_nmos of w = 2 um and l = 4 um in the consumer.
+Every IB output of vic_bias sources 4 uA at tt (3.1 to 6.1 uA over the corners and crossings, from the bias cell's block bench on the schematic, in its notes) into a diode-connected sg13_hv_nmos of w = 2 um and l = 4 um in the consumer.
 
 ## Noise
 
 The noise row is met at 75.6 nV/rtHz. The noise notes give the breakdown and each attempt. In short:
 
-- Every MS and MO unit has its own 10.8 kOhm source resistor. For the 92 mV it drops at 68 uA (ss, 125 C, low resistance), it lowers the mirror's noise more than the same headroom spent on overdrive, because its voltage grows with I rather than with sqrt(I). It also divides the units' own mismatch and flicker by 1 + gm*Rs.
+- Every MS and MO unit has its own 10.8 kOhm source resistor. For the 92 mV it drops at 68 uA (ss, 125 C, low resistance, by hand), it lowers the mirror's noise more than the same headroom spent on overdrive, because its voltage grows with I rather than with sqrt(I). It also divides the units' own mismatch and flicker by 1 + gm*Rs.
 - The follower diode and its copy to IOUT, whose noise reaches the output whole, sit on 50 kOhm source resistors. A cascode did not fit under IOUT at 2.5 V, VDD 3.0 V.
 - The conveyor's pair (96u/2u at 12 uA a side) and loads (8u/4u) are larger and carry more current than in the first landing. Larger loads put the first stage's mirror pole under the follower loop's crossover.
 
 ## Loop
 
-The loop has two integrators, Cz on Z and the gate bus with Cg on g, and one zero from Rz near 0.24 MHz. The OTA's transconductance is about 9 uS at tt. The source resistors cap gm(MS) near 1/1.35 kOhm at high current, which narrows its spread over VIN and the corners. The crossover lies between 0.66 and 1.73 MHz over VIN and the four corners on the schematic, lower with Cg on the extracted core. The non-dominant poles are the follower loop at x (its crossover at 10.6 to 18.8 MHz), the follower drain and Z-copy nodes, and the folding nodes of the OTA.
+The loop has two integrators, Cz on Z and the gate bus with Cg on g, and one zero from Rz near 0.24 MHz. The OTA's transconductance is about 9 uS at tt. The source resistors cap gm(MS) near 1/1.35 kOhm at high current, which narrows its spread over VIN and the corners. On the schematic before Cg (the loop bench through `signoff sim` at the four corners) the crossover lay between 0.66 and 1.73 MHz over VIN and the corners; Cg lowers it. The non-dominant poles are the follower loop at x (its crossover at 10.6 to 18.8 MHz in the same runs), the follower drain and Z-copy nodes, and the folding nodes of the OTA.
 
 Cg was added once the core was drawn. The extracted conveyor cost the main loop about 4 deg at fast, VIN 1.1 V (54.7 deg against 59.5 on the schematic). Raising Rz moved the crossover up with the zero and lost margin, and a third Cz would have grown the OTA cell. With 4.7 pF on g the extracted margin is 57.2 deg, for about 2 dB of THD at slow (-64.1 dBc).
 
 The follower loop is a two-stage amplifier around the NMOS follower, compensated by a 0.94 pF Miller capacitor with a 31 kOhm nulling resistor.
 
-At the bottom of the THD swing the pedestals keep I(MS) at 10 uA or more. Without them the loop had no gain at 200 kHz there, the follower carried the harmonics of g, and the copy's lag let them reach the output (-51.7 dBc at slow).
+At the bottom of the THD swing the pedestals keep I(MS) at 10 uA or more. Without them the loop had no gain at 200 kHz there, the follower carried the harmonics of g, and the copy's lag let them reach the output (-51.7 dBc at slow, thd bench on the schematic).
 
 ## Large signals
 
 A double integrator with a zero is only conditionally stable, and the follower can only source current. Four additions keep large steps, start-up, wake-up and inputs below range in hand.
 
 - A window clamp holds zz, the Cz node behind Rz, between about 0.1 V below and 0.27 V above the OTA's reference, so Cz cannot wind up while g slews. The OTA's input itself is left free, so the OTA slews g down at its full 16 uA tail. Rising, g moves with at most about 6 uA, because Z can only rise by Rz times the current into it, so a recovery after MS overshoots rests on the pull-down below.
-- An NMOS pull-down at x (xmx2), gated by the pair's first-stage output through a diode, conducts when x overshoots VIN. Its current is mirrored into Z with the sign of a follower current that has been cut off, so Z recovers as fast as x overshoots, and a second copy takes the same current out of IOUT, so the output stays at VIN/R during the overshoot. In normal operation it carries 2 nA at tt and 0.16 uA at fast, VIN 1.1 V.
-- A clamp pulls g down once it rises above r1, the gate of a replica of MS at a small current, and a second one holds the cascode gate below r1. After PD, g and the cascode gate therefore drop from VDD as soon as the bias is up. The G clamp leaks up to about 2 uA into g at VIN 0.1 V and 125 C. Its floor is set where the clamp's current equals the OTA's pull-up, which leaves I(MS) at 2.2 to 5.8 uA, below the 10.5 uA that the pedestals give in range (review row C3).
-- The follower's current is limited to about 18 uA by its degenerated diode. During a wake it saturates there until MS takes over.
+- An NMOS pull-down at x (xmx2), gated by the pair's first-stage output through a diode, conducts when x overshoots VIN. Its current is mirrored into Z with the sign of a follower current that has been cut off, so Z recovers as fast as x overshoots, and a second copy takes the same current out of IOUT, so the output stays at VIN/R during the overshoot. In normal operation it carries 2 nA at tt and 0.16 uA at fast, VIN 1.1 V (operating point of the schematic).
+- A clamp pulls g down once it rises above r1, the gate of a replica of MS at a small current, and a second one holds the cascode gate below r1. After PD, g and the cascode gate therefore drop from VDD as soon as the bias is up. The G clamp leaks up to about 2 uA into g at VIN 0.1 V and 125 C. Its floor is set where the clamp's current equals the OTA's pull-up, which leaves I(MS) at 2.2 to 5.8 uA by the reviewer's estimate on the kit's models, below the 10.5 uA that the pedestals give in range (review row C3).
+- The follower's current is limited to about 18 uA by its degenerated diode (a wake transient of the schematic at slow_cold). During a wake it saturates there until MS takes over.
 
 The results against our own aims (20% overshoot, no reversal, 5 us recovery), from the wake, ramp and below benches at the four corners, extracted:
 
@@ -75,7 +75,7 @@ The results against our own aims (20% overshoot, no reversal, 5 us recovery), fr
 | 1 us supply ramp, VIN 0.1 and 1.0 V, IOUT 2.5 V | 2.44 to 3.60 us | 1.72 to 2.29 | none |
 | VIN 0.1 to 0 to 0.1 V, IOUT 0.8 and 2.5 V | 2.60 to 3.98 us | | 0 to 28 nA steady at 0 V (slow); 0.18 to 9.4 uA for about 20 ns at the return edge (slow_cold worst) |
 
-The peaks and the reversal miss our aims and are on the pending list. At VIN 0 V the pedestals exceed the floor, so sd and od fall to about 0.1 V and the output rests near zero. The small steady reversal is the pull-down's copy at IOUT, which takes the leakage that the pull-down removes from x at 125 C. The glitch at the return edge comes from the follower loop, which was cut off while x sat above VIN and overshoots to about 68 uA for 20 ns when it recovers.
+The peaks and the reversal miss our aims and are on the pending list. In a transient of the below bench on the schematic at slow_cold, the pedestals exceed the floor at VIN 0 V, so sd and od fall to about 0.1 V and the output rests near zero. The small steady reversal is the pull-down's copy at IOUT, which takes the leakage that the pull-down removes from x at 125 C. The glitch at the return edge comes from the follower loop, which was cut off while x sat above VIN and overshoots to about 68 uA for 20 ns when it recovers (same transient).
 
 ## Offset
 
