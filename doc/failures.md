@@ -91,3 +91,15 @@ Each entry is a failure met while the first cut was built, with its cause and it
 - Seen: with the bias start-up's kick disabled (a planted fault), the wake bench reported 0.23 us at tt: the macro never woke, and IOUT sat within 1% of a final value of zero from the start.
 - Cause: the bench judged the settling against the run's own final value only.
 - Fix: the bench also prints the final current, and a final current under 40 uA at VIN 1.0 V counts as not woken (t_wake_us is then the whole 28 us after PD).
+
+## Follower loop at the cold fast crossing
+
+- Seen: at ff, 3.6 V, -40 C (`make crossings`, schematic) the follower loop kept 54.5 deg at VIN 0.1 V.
+- Cause: the larger conveyor first stage leaves less room between its mirror pole and the follower loop's crossover, which is fastest at the cold fast corner.
+- Fix: the Miller capacitor went from 0.77 to 0.94 pF (a shorter nulling resistor lost margin instead). The crossing now has 65.2 deg, and the four corners 64.4 deg or more extracted.
+
+## The planted start-up fault crashed its own bench
+
+- Seen: with the kick enables wired to PD, the startup bench on the extracted core stopped at tt with "timestep too small", and signoff does not count a crash as a catch.
+- Cause: a bias cell at zero current leaves the extracted core's nodes without a defined level during the 100 us ramp.
+- Fix: the fault is judged by the wake row, which fails at all four corners without a crash once the wake bench treats a macro that never wakes as not woken.
