@@ -6,7 +6,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/vic_*.py))
 
-.PHONY: test tt signoff blocks crossings layout picture rules clean
+.PHONY: test tt signoff blocks crossings records layout picture plots rules clean
 
 # Unit tests of the measurement package
 test:
@@ -34,6 +34,12 @@ blocks:
 crossings:
 	python3 benches/crossings.py
 
+# The model's long records at tt (THD against frequency and amplitude,
+# linearity, noise spectrum) with transistor THD points beside them;
+# writes build/records/
+records: layout
+	python3 benches/records.py
+
 # GDS of every drawn cell, from the kit's PCells
 layout: $(LAYOUTS)
 
@@ -47,6 +53,10 @@ build/gds/vic_core.gds: $(filter-out build/gds/vic_core.gds,$(LAYOUTS))
 # The committed picture of the core, doc/vic_core.png
 picture: build/gds/vic_core.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+
+# Datasheet figures in doc/ from the last signoff run (build/signoff/vic)
+plots:
+	python3 -m artivo.plots
 
 # The project's own LU.b and wide-metal spacing checks on every drawn GDS
 rules:

@@ -101,3 +101,52 @@ def nodeset_from_wrdata(path):
     if not settings:
         raise MeasurementError(f"{path}: holds no node voltage")
     return ".nodeset " + "\n+ ".join(settings)
+
+
+def read_named_wrdata(path, names):
+    """Read real vectors by name from a file that ngspice's wrdata wrote with
+    'set wr_vecnames' (and wr_singlescale unset).
+
+    The header names every column, and each vector follows its own copy of the
+    scale. Returns (scale, vectors) as read_wrdata does.
+    """
+    try:
+        lines = [(number, line.split()) for number, line in enumerate(Path(path).read_text().splitlines(), start=1)
+                 if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read the file ({error.strerror})") from error
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: expected a header of vector names and at least one row")
+
+    # HEADER
+    header = [name.lower() for name in lines[0][1]]
+    if len(header) % 2:
+        raise MeasurementError(f"{path}: the header holds {len(header)} names, not pairs of scale and vector")
+    held = header[1::2]
+    columns = {}
+    for name in names:
+        if name.lower() not in held:
+            raise MeasurementError(f"{path}: no vector '{name}' (the file holds {', '.join(held)})")
+        columns[name] = 2 * held.index(name.lower()) + 1
+
+    # VALUES
+    data = np.empty((len(lines) - 1, len(header)))
+    for row, (number, fields) in enumerate(lines[1:]):
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}, line {number}: {len(fields)} columns, the header names {len(header)}")
+        for column, field in enumerate(fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasurementError(f"{path}, line {number}: '{field}' is not a number") from None
+            if not math.isfinite(value):
+                raise MeasurementError(f"{path}, line {number}: '{field}' is not a finite number")
+            data[row, column] = value
+
+    scale = data[:, 0]
+    vectors = {}
+    for name, column in columns.items():
+        if not np.array_equal(data[:, column - 1], scale):
+            raise MeasurementError(f"{path}: the scale of vector '{name}' differs from the first vector's")
+        vectors[name] = data[:, column]
+    return scale, vectors

@@ -16,6 +16,8 @@ xdut vdd 0 vin iout pd rgnd vic
 
 .control
 dc vin 0.1 1.1 0.1
+set wr_vecnames
+wrdata gm.txt v(vin) i(vout) i(vrgnd) v(xdut.x)
 let vx = v(vin)
 let iout = i(vout)
 let ir = i(vrgnd)

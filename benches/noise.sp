@@ -24,5 +24,7 @@ setplot noise1
 let f_khz = frequency[10] / 1e3
 let vn_nv = 1e9 * inoise_spectrum[10]
 print f_khz vn_nv
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -17,6 +17,8 @@ xdut vdd 0 vin iout pd rgnd vic
 
 .control
 tran 5n 30u 0 20n
+set wr_vecnames
+wrdata wake.txt i(vout) v(pd)
 meas tran final avg i(vout) from=28u to=30u
 let error = abs(i(vout) / final - 1)
 meas tran settled when error=0.01 cross=last

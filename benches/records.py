@@ -1,0 +1,139 @@
+import csv
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from artivo import MeasurementError
+from artivo import thd as thd_measure
+from artivo.model import Converter, ModelError
+from artivo.spicedata import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "records"
+RUN = OUT / "model"
+CORNER = "tt"
+
+MODEL_FREQUENCIES = np.logspace(4, 6, 13)
+TRANSISTOR_FREQUENCIES = (20e3, 50e3, 200e3, 500e3)
+AMPLITUDES = np.linspace(0.05, 0.5, 10)
+VIN_STATIC = np.linspace(0.1, 1.1, 101)
+NOISE_FREQUENCIES = np.logspace(2, 7, 51)
+
+THD_DECK = """* records: THD at {frequency:g} Hz, 500 mV peak about 0.6 V, output at 1.6 V
+.include {header}
+.include {netlist}
+.include {cells}
+vdd vdd 0 {{vdd}}
+vin vinsrc 0 dc 0.6 sin(0.6 0.5 {frequency:g})
+rin vinsrc vin 1k
+vpd pd 0 0
+vout outsrc 0 1.6
+rout outsrc iout 100
+cout iout 0 5p
+vrgnd rgnd 0 0
+xdut vdd 0 vin iout pd rgnd vic
+.control
+tran {step:g} {stop:g} 0 {step:g}
+wrdata thd.txt i(vout)
+.endc
+.end
+"""
+
+
+def write_csv(name, header, rows):
+    with open(OUT / name, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def transistor_thd(folder, frequency):
+    """The thd bench's deck at another frequency: 4 periods to settle and 8 analysed, 2000 steps a period."""
+    run = OUT / f"thd_{frequency:g}"
+    run.mkdir(parents=True, exist_ok=True)
+    period = 1 / frequency
+    (run / "thd.sp").write_text(THD_DECK.format(
+        frequency=frequency, header=folder / "header.spice", netlist=folder / "cells.spice",
+        cells=ROOT / "cells" / "vic.spice", step=period / 2000, stop=12 * period))
+    (run / ".spiceinit").write_text((RUN / "spice" / ".spiceinit").read_text())
+    done = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=run, capture_output=True, text=True)
+    (run / "thd.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise MeasurementError(f"ngspice failed at {frequency:g} Hz")
+    time, data = read_wrdata(run / "thd.txt", ["iout"])
+    return thd_measure.thd(time, data["iout"], frequency, 8).thd_dbc
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    lines = ["# Records of the model", "",
+             f"Made by `make records`: the model bench at {CORNER} on the extracted core "
+             f"(`signoff sim signoff/vic.toml model --corner {CORNER} --out build/records/model`), "
+             "the model built from its parameter file, and the thd bench's deck at four more frequencies "
+             "on the same netlist.", ""]
+    try:
+        done = subprocess.run(["signoff", "sim", "signoff/vic.toml", "model", "--corner", CORNER,
+                               "--out", str(RUN)], cwd=ROOT, capture_output=True, text=True)
+        (OUT / "model.log").write_text(done.stdout + done.stderr)
+        folders = sorted((RUN / "spec" / "model").glob(f"{CORNER}*"))
+        if done.returncode or not folders:
+            raise MeasurementError(f"the model bench failed at {CORNER} (build/records/model.log)")
+        folder = folders[0]
+        converter = Converter.from_file(folder / "parameters.json")
+
+        # THD AGAINST FREQUENCY
+        model_thd = [converter.thd(frequency=frequency).thd_dbc for frequency in MODEL_FREQUENCIES]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            transistor = dict(zip(TRANSISTOR_FREQUENCIES,
+                                  pool.map(lambda f: transistor_thd(folder, f), TRANSISTOR_FREQUENCIES)))
+        rows = [[f"{f:.6g}", f"{value:.2f}", ""] for f, value in zip(MODEL_FREQUENCIES, model_thd)]
+        rows += [[f"{f:.6g}", f"{converter.thd(frequency=f).thd_dbc:.2f}", f"{value:.2f}"]
+                 for f, value in transistor.items()]
+        rows.sort(key=lambda row: float(row[0]))
+        write_csv("thd_frequency.csv", ["frequency_hz", "model_dbc", "transistor_dbc"], rows)
+        lines += ["## THD against frequency", "", "500 mV peak about 0.6 V, IOUT at 1.6 V.", "",
+                  "| Frequency (kHz) | Model (dBc) | Transistors, extracted (dBc) |", "|---|---|---|"]
+        lines += [f"| {float(f) / 1e3:.1f} | {m} | {t or ''} |" for f, m, t in rows]
+
+        # THD AGAINST AMPLITUDE
+        rows = [[f"{a:.3f}", f"{converter.thd(vin_peak=a).thd_dbc:.2f}"] for a in AMPLITUDES]
+        write_csv("thd_amplitude.csv", ["amplitude_v", "model_dbc"], rows)
+        lines += ["", "## THD against amplitude", "", "100 kHz about 0.6 V, IOUT at 1.6 V, model.", "",
+                  "| Peak (mV) | Model (dBc) |", "|---|---|"]
+        lines += [f"| {float(a) * 1e3:.0f} | {m} |" for a, m in rows]
+
+        # LINEARITY
+        rows, worst = [], []
+        ideal = converter.resistor_current(VIN_STATIC)
+        for level, vout in enumerate(converter.mirror.vout):
+            error = converter.static_output(VIN_STATIC, level) - ideal
+            error -= np.polyval(np.polyfit(VIN_STATIC, error, 1), VIN_STATIC)
+            worst.append((vout, float(np.max(np.abs(error)))))
+            rows += [[f"{vout:.1f}", f"{v:.3f}", f"{e * 1e9:.3f}"] for v, e in zip(VIN_STATIC, error)]
+        write_csv("linearity.csv", ["vout_v", "vin_v", "error_na"], rows)
+        lines += ["", "## Linearity", "",
+                  "Static IOUT less its best straight line, model, VIN 0.1 to 1.1 V in 10 mV steps.", "",
+                  "| IOUT at (V) | Largest deviation (nA) |", "|---|---|"]
+        lines += [f"| {vout:.1f} | {value * 1e9:.2f} |" for vout, value in worst]
+
+        # NOISE
+        rows = [[f"{f:.6g}", f"{converter.noise_nv(f):.2f}"] for f in NOISE_FREQUENCIES]
+        write_csv("noise.csv", ["frequency_hz", "model_nv"], rows)
+        lines += ["", "## Noise", "", "Input-referred, VIN 0.6 V, model.", "",
+                  "| Frequency (Hz) | Model (nV/rtHz) |", "|---|---|"]
+        lines += [f"| {float(f):.3g} | {n} |" for f, n in rows[::10]]
+    except (MeasurementError, ModelError) as error:
+        lines += ["", f"Failed: {error}"]
+        (OUT / "records.md").write_text("\n".join(lines) + "\n")
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    (OUT / "records.md").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

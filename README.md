@@ -65,6 +65,12 @@ Pass the tests (the measurement package):
 
     python3 -m pip install -e ".[test]" && make test
 
+Draw the datasheet figures in doc/ from the last `signoff run` in build/signoff/vic. Each figure names the run that made it and whether the core was extracted, and a missing or unreadable run file stops the script with an error.
+
+    python3 -m pip install -e ".[plots]" && make plots
+
+`python3 -m artivo.plots FOLDER...` reads the --out folders of `signoff sim` runs in its place, and looks up every bench in every folder given.
+
 CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every GDS (`make layout`), runs the rule checks (`make rules`), then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make blocks` and `make crossings` run the block benches outside CI.
 
 ## Layout of the repository
