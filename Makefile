@@ -6,7 +6,9 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/vic_*.py))
 
-.PHONY: test tt signoff blocks crossings records layout picture plots rules clean
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+.PHONY: $(SIGNOFF_RUNS) test tt signoff blocks crossings records layout picture plots rules clean
 
 # Unit tests of the measurement package
 test:
@@ -16,12 +18,14 @@ test:
 tt: layout
 	signoff sim signoff/vic.toml func --corner tt
 
-# Every configuration, whole; fails on SIGNOFF FAIL or ERROR
-signoff: layout
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+# Every configuration, whole; fails on SIGNOFF FAIL or ERROR. Each
+# configuration is a target of its own, so `make -j` runs the drawn cells'
+# configurations beside the macro's, whose longest transients leave cores idle.
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: layout
+	@echo "== signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 # Block benches at tt, outside signoff
 blocks:
@@ -36,9 +40,10 @@ crossings:
 
 # The model's long records at tt (THD against frequency and amplitude,
 # linearity, noise spectrum) with transistor THD points beside them;
-# writes build/records/
+# writes build/records/. MODEL_RUN=FOLDER takes the model bench's folder
+# of an earlier run in place of a new one.
 records: layout
-	python3 benches/records.py
+	python3 benches/records.py $(MODEL_RUN)
 
 # GDS of every drawn cell, from the kit's PCells
 layout: $(LAYOUTS)

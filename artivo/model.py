@@ -31,6 +31,7 @@ HARMONICS = 9          # orders of the THD row
 POINTS = 512           # samples a period in the harmonic balance
 NEWTON_STEPS = 20
 SETTLED_TAIL = 0.05     # share of a record that must lie within the tolerance
+OFF_SLOPE = 1e-3        # MS counts as off where its slope is below this share of the sweep's largest
 SETTLE_DECADES = math.log(100)   # one pole settles to 1% in ln(100) time constants
 
 REQUIRED = ("f0_hz", "vin_dc", "vin_peak", "vout", "resistor", "follower_current_a", "mirror",
@@ -148,21 +149,26 @@ def worst(values):
 
 # PARAMETERS FROM THE BLOCK RUNS
 def parameters_from_runs(f0, vin_dc, vin_peak, vout, op, signal, gates, vx_points, vout_points, curves,
-                         off_currents, window_current, window_zz, noise_frequency, noise_density, t_bias):
+                         window_current, window_zz, noise_frequency, noise_density, t_bias):
     """The model's parameters, named, from what the model bench's block runs printed.
 
     curves[vout] holds, for every x voltage and gate voltage, the x source's
     current (ix), the output current (iout), the gate source's (igm) and the
-    OTA's (igo); off_currents[vout] the same two currents with MS off (gate at
-    VDD), which fixes the zero of I(MSC) and of the copy.
+    OTA's (igo). The top of the gate sweep, where MS is off, is the zero of
+    I(MSC) and of its copy. Nearer VDD the cascode gate's clamp lets MOC
+    conduct backwards from IOUT into the pedestal on od, so VDD cannot serve.
     """
     gates = np.asarray(gates, dtype=float)
     supply, copy, gate_current, slew = {}, {}, {}, []
     for level in vout_points:
         data = curves[level]
-        ix_off, iout_off = off_currents[level]
-        supply[level] = data["ix"] - np.asarray(ix_off)[:, None]
-        copy[level] = data["iout"] - np.asarray(iout_off)[:, None]
+        for name in ("ix", "iout"):
+            top_slope = np.max(np.abs(data[name][:, -1] - data[name][:, -2])) / (gates[-1] - gates[-2])
+            bottom_slope = np.max(np.abs(data[name][:, 1] - data[name][:, 0])) / (gates[1] - gates[0])
+            if not top_slope < OFF_SLOPE * bottom_slope:
+                raise ModelError(f"MS is not off at the top of the gate sweep ({gates[-1]:.3f} V, IOUT at {level} V)")
+        supply[level] = data["ix"] - data["ix"][:, -1:]
+        copy[level] = data["iout"] - data["iout"][:, -1:]
         gate_current[level] = -data["igm"]
         slew.append(np.median(np.abs(data["igo"])))
     mirror = {"gate_v": gates.tolist(), "vx_v": list(vx_points), "vout_v": list(vout_points),

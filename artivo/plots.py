@@ -1,4 +1,5 @@
 import argparse
+import csv
 import re
 import shlex
 import sys
@@ -21,6 +22,8 @@ CAPTION_WIDTH = 120  # characters a line
 CORNERS = ("tt", "slow", "slow_cold", "fast")  # colour order, others follow by name
 LOOP_AT = {"vin": 0.6, "vout": 0.8}  # preferred loop run at tt
 LINE_STYLES = ("-", "--", ":", "-.")
+RECORDS = ROOT / "build" / "records"  # written by make records
+WAKE_WINDOW_US = 10.0  # every corner settles within 3 us
 
 # Run folders are spec/BENCH/CORNER, then _NAME_VALUE for every parameter of
 # an 'at' sweep and _sample_N for a mismatch sample. A value starts with a
@@ -351,6 +354,54 @@ def loop_gain(runs):
     return figure
 
 
+# MODEL RECORDS
+def read_records(name, columns):
+    """Columns of a CSV that `make records` wrote in build/records; a failed model point is NaN."""
+    path = RECORDS / name
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read the file ({error.strerror}); run make records") from None
+    if not rows or any(column not in rows[0] for column in columns):
+        raise MeasurementError(f"{path}: expected the columns {', '.join(columns)}")
+    values = {column: [] for column in columns}
+    for number, row in enumerate(rows, start=2):
+        for column in columns:
+            field = row[column].strip()
+            if not field or field.startswith("failed"):
+                values[column].append(np.nan)
+                continue
+            try:
+                values[column].append(float(field))
+            except ValueError:
+                raise MeasurementError(f"{path}, line {number}: '{field}' is not a number") from None
+    return {column: np.asarray(value) for column, value in values.items()}
+
+
+def thd_frequency(runs):
+    records = read_records("thd_frequency.csv", ["frequency_hz", "model_dbc", "transistor_dbc"])
+    chosen = runs.select("thd", "tt")
+    figure, (axes,) = new_figure()
+    frequency = records["frequency_hz"]
+    model = np.isfinite(records["model_dbc"])
+    axes.semilogx(frequency[model], records["model_dbc"][model], "o-", markersize=3, linewidth=1.2,
+                  label="model, tt")
+    points = np.isfinite(records["transistor_dbc"])
+    for run in chosen:
+        settings = thd_settings(run.folder)
+        time, vectors = read_wrdata(run.folder / "thd.txt", ["iout"])
+        measured = distortion.thd(time, vectors["iout"], **settings)
+        axes.semilogx([settings["f0"]], [measured.thd_dbc], "s", color="C1", markersize=5)
+    axes.semilogx(frequency[points], records["transistor_dbc"][points], "s", color="C1", markersize=5,
+                  label="transistors, extracted core, tt")
+    axes.set_xlabel("Frequency (Hz), 500 mV peak about 0.6 V", fontsize=9)
+    axes.set_ylabel("THD (dBc)", fontsize=9)
+    axes.legend(fontsize=7)
+    finish(figure, "THD against frequency (model points missing where it fails, make records)", chosen)
+    return figure
+
+
 # WAKE-UP
 def wake(runs):
     chosen = runs.select("wake")
@@ -370,6 +421,7 @@ def wake(runs):
     colour = colours(chosen)
     for run, time_us, current_ua in curves:
         axes.plot(time_us, current_ua, color=colour[run.corner], label=run.label, linewidth=1.2)
+    axes.set_xlim(-0.5, WAKE_WINDOW_US)
     axes.set_xlabel("Time after PD falls (us)", fontsize=9)
     axes.set_ylabel("IOUT (uA)", fontsize=9)
     axes.legend(fontsize=7, loc="lower right")
@@ -388,6 +440,7 @@ def main(argv=None):
         "noise_spectrum": noise_spectrum,
         "loop_gain": loop_gain,
         "wake": wake,
+        "thd_frequency": thd_frequency,
     }
 
     parser = argparse.ArgumentParser(

@@ -147,34 +147,25 @@ def small_signal(folder):
 
 # MIRROR, LARGE SIGNAL
 def mirror(folder, gate):
-    """DC sweeps of the gate at every x and output level, and the same with MS off (gate at VDD)."""
+    """DC sweeps of the gate at every x and output level."""
     low, high = gate - GATE_SPAN, gate + GATE_SPAN_UP
-    vdd = float(os.environ["SIGNOFF_VDD"])
     steps = f"vx {VX_POINTS[0]} {VX_POINTS[-1]} {VX_POINTS[1] - VX_POINTS[0]}"
-    vectors = "i(vx) i(vout) i(vgm) i(vgo)"
     lines = []
     for index, vout in enumerate(VOUT_POINTS):
         lines += [f"alter vout dc = {vout}",
                   f"dc vgm {low:.4f} {high + GATE_STEP / 2:.4f} {GATE_STEP} {steps}",
-                  f"wrdata mirror_{index}.txt {vectors}",
-                  f"dc vgm {vdd} {vdd} 1 {steps}",
-                  f"wrdata mirror_off_{index}.txt {vectors}"]
+                  f"wrdata mirror_{index}.txt i(vx) i(vout) i(vgm) i(vgo)"]
     simulate(folder, "mirror", MIRROR.format(vdd="{vdd}", vout=VOUT, gate=f"{gate:.4f}"), "\n".join(lines))
 
     gates = np.arange(low, high + GATE_STEP / 2, GATE_STEP)
-    curves, off = {}, {}
-    names = ["ix", "iout", "igm", "igo"]
+    curves = {}
     for index, vout in enumerate(VOUT_POINTS):
-        _, data = read_wrdata(folder / f"mirror_{index}.txt", names)
+        _, data = read_wrdata(folder / f"mirror_{index}.txt", ["ix", "iout", "igm", "igo"])
         shape = (len(VX_POINTS), len(gates))
         if data["ix"].size != shape[0] * shape[1]:
             raise MeasurementError(f"mirror_{index}.txt: {data['ix'].size} points, {shape[0] * shape[1]} expected")
         curves[vout] = {key: value.reshape(shape) for key, value in data.items()}
-        _, data = read_wrdata(folder / f"mirror_off_{index}.txt", names)
-        if data["ix"].size != len(VX_POINTS):
-            raise MeasurementError(f"mirror_off_{index}.txt: {data['ix'].size} points, {len(VX_POINTS)} expected")
-        off[vout] = (data["ix"], data["iout"])
-    return gates, curves, off
+    return gates, curves
 
 
 # WINDOW CLAMP, LARGE SIGNAL
@@ -244,14 +235,14 @@ def main():
     try:
         signal = small_signal(folder)
         op = signal["centre"]
-        gates, curves, off = mirror(folder, op["vg"])
+        gates, curves = mirror(folder, op["vg"])
         window_current, window_zz = window(folder, op["vg"])
         frequency, density = noise(folder, op["vg"])
         t_bias = bias(folder)
 
         parameters = model.parameters_from_runs(
             f0=F0, vin_dc=VIN_DC, vin_peak=VIN_PEAK, vout=VOUT, op=op, signal=signal,
-            gates=gates, vx_points=VX_POINTS, vout_points=VOUT_POINTS, curves=curves, off_currents=off,
+            gates=gates, vx_points=VX_POINTS, vout_points=VOUT_POINTS, curves=curves,
             window_current=window_current, window_zz=window_zz,
             noise_frequency=frequency, noise_density=density, t_bias=t_bias)
         (folder / "parameters.json").write_text(json.dumps(parameters, indent=1))

@@ -17,6 +17,7 @@ RUN = OUT / "model"
 CORNER = "tt"
 
 MODEL_FREQUENCIES = np.logspace(4, 6, 13)
+WORKERS = 4
 TRANSISTOR_FREQUENCIES = (20e3, 50e3, 200e3, 500e3)
 AMPLITUDES = np.linspace(0.05, 0.5, 10)
 VIN_STATIC = np.linspace(0.1, 1.1, 101)
@@ -43,11 +44,28 @@ wrdata thd.txt i(vout)
 """
 
 
+def model_thd(converter, **signal):
+    """The model's THD, or the reason it has none at this signal."""
+    try:
+        return f"{converter.thd(**signal).thd_dbc:.2f}"
+    except ModelError as error:
+        return f"failed: {error}"
+
+
 def write_csv(name, header, rows):
     with open(OUT / name, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(header)
         writer.writerows(rows)
+
+
+def spice_init(folder):
+    """The .spiceinit that signoff wrote for the run that holds this bench folder."""
+    for parent in folder.parents:
+        candidate = parent / "spice" / ".spiceinit"
+        if candidate.is_file():
+            return candidate.read_text()
+    raise MeasurementError(f"no spice/.spiceinit above {folder}")
 
 
 def transistor_thd(folder, frequency):
@@ -58,7 +76,7 @@ def transistor_thd(folder, frequency):
     (run / "thd.sp").write_text(THD_DECK.format(
         frequency=frequency, header=folder / "header.spice", netlist=folder / "cells.spice",
         cells=ROOT / "cells" / "vic.spice", step=period / 2000, stop=12 * period))
-    (run / ".spiceinit").write_text((RUN / "spice" / ".spiceinit").read_text())
+    (run / ".spiceinit").write_text(spice_init(folder))
     done = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=run, capture_output=True, text=True)
     (run / "thd.log").write_text(done.stdout + done.stderr)
     if done.returncode:
@@ -67,39 +85,48 @@ def transistor_thd(folder, frequency):
     return thd_measure.thd(time, data["iout"], frequency, 8).thd_dbc
 
 
-def main():
+def model_run():
+    """The model bench at the corner, run here."""
+    done = subprocess.run(["signoff", "sim", "signoff/vic.toml", "model", "--corner", CORNER,
+                           "--out", str(RUN)], cwd=ROOT, capture_output=True, text=True)
+    (OUT / "model.log").write_text(done.stdout + done.stderr)
+    folders = sorted((RUN / "spec" / "model").glob(f"{CORNER}*"))
+    if done.returncode or not folders:
+        raise MeasurementError(f"the model bench failed at {CORNER} (build/records/model.log)")
+    return folders[0]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     OUT.mkdir(parents=True, exist_ok=True)
+    given = Path(argv[0]).resolve() if argv else None
+    source = (f"the model bench's run folder {given.relative_to(ROOT) if given.is_relative_to(ROOT) else given}"
+              if given else f"the model bench at {CORNER} on the extracted core "
+                            f"(`signoff sim signoff/vic.toml model --corner {CORNER} --out build/records/model`)")
     lines = ["# Records of the model", "",
-             f"Made by `make records`: the model bench at {CORNER} on the extracted core "
-             f"(`signoff sim signoff/vic.toml model --corner {CORNER} --out build/records/model`), "
-             "the model built from its parameter file, and the thd bench's deck at four more frequencies "
-             "on the same netlist.", ""]
+             f"Made by `make records` from {source}: the model built from its parameter file, and the thd "
+             "bench's deck at four more frequencies on the same netlist.", ""]
     try:
-        done = subprocess.run(["signoff", "sim", "signoff/vic.toml", "model", "--corner", CORNER,
-                               "--out", str(RUN)], cwd=ROOT, capture_output=True, text=True)
-        (OUT / "model.log").write_text(done.stdout + done.stderr)
-        folders = sorted((RUN / "spec" / "model").glob(f"{CORNER}*"))
-        if done.returncode or not folders:
-            raise MeasurementError(f"the model bench failed at {CORNER} (build/records/model.log)")
-        folder = folders[0]
+        folder = given if given else model_run()
         converter = Converter.from_file(folder / "parameters.json")
 
         # THD AGAINST FREQUENCY
-        model_thd = [converter.thd(frequency=frequency).thd_dbc for frequency in MODEL_FREQUENCIES]
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             transistor = dict(zip(TRANSISTOR_FREQUENCIES,
                                   pool.map(lambda f: transistor_thd(folder, f), TRANSISTOR_FREQUENCIES)))
-        rows = [[f"{f:.6g}", f"{value:.2f}", ""] for f, value in zip(MODEL_FREQUENCIES, model_thd)]
-        rows += [[f"{f:.6g}", f"{converter.thd(frequency=f).thd_dbc:.2f}", f"{value:.2f}"]
-                 for f, value in transistor.items()]
+        rows = [[f"{f:.6g}", model_thd(converter, frequency=f), ""] for f in MODEL_FREQUENCIES]
+        rows += [[f"{f:.6g}", model_thd(converter, frequency=f), f"{value:.2f}"] for f, value in transistor.items()]
         rows.sort(key=lambda row: float(row[0]))
         write_csv("thd_frequency.csv", ["frequency_hz", "model_dbc", "transistor_dbc"], rows)
-        lines += ["## THD against frequency", "", "500 mV peak about 0.6 V, IOUT at 1.6 V.", "",
+        lines += ["## THD against frequency", "",
+                  "500 mV peak about 0.6 V, IOUT at 1.6 V. The model fails where the gate leaves its mirror table "
+                  "or the harmonic balance does not converge; it has no follower cut-off, which a large loop "
+                  "error at high frequency brings.", "",
                   "| Frequency (kHz) | Model (dBc) | Transistors, extracted (dBc) |", "|---|---|---|"]
         lines += [f"| {float(f) / 1e3:.1f} | {m} | {t or ''} |" for f, m, t in rows]
 
         # THD AGAINST AMPLITUDE
-        rows = [[f"{a:.3f}", f"{converter.thd(vin_peak=a).thd_dbc:.2f}"] for a in AMPLITUDES]
+        rows = [[f"{a:.3f}", model_thd(converter, vin_peak=a)] for a in AMPLITUDES]
         write_csv("thd_amplitude.csv", ["amplitude_v", "model_dbc"], rows)
         lines += ["", "## THD against amplitude", "", "100 kHz about 0.6 V, IOUT at 1.6 V, model.", "",
                   "| Peak (mV) | Model (dBc) |", "|---|---|"]

@@ -13,8 +13,9 @@ vrgnd rgnd 0 0
 xdut vdd 0 vin iout pd rgnd vic
 
 .control
-* Four periods to settle, then eight whole periods analysed.
-tran 5n 120u 0 5n
+* Four periods to settle, then eight whole periods analysed. Against 5 ns
+* steps, 10 ns moved THD by less than 0.01 dB (schematic, tt and slow).
+tran 10n 120u 0 10n
 wrdata thd.txt i(vout)
 .endc
 .end

@@ -1,3 +1,8 @@
+import numpy as np
+import pytest
+
+from artivo import MeasurementError
+from artivo import plots
 from artivo.plots import Runs, main
 
 CELLS = "* The cells of bench wake\n* vic_core, extracted by Magic\n.subckt vic_core a b\n.ends\n"
@@ -68,3 +73,14 @@ def test_run_folder_names(tmp_path):
     assert [(run.corner, run.parameters) for run in runs] == [
         ("tt", {"vout": 0.8}), ("slow_cold", {"vout": 2.5}), ("fast", {"vout": 0.8})]
     assert Runs.find([tmp_path]).select("gm", "slow_cold")[0].label == "slow_cold vout 2.5"
+
+
+def test_model_records_missing_or_garbled_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "RECORDS", tmp_path)
+    with pytest.raises(MeasurementError, match="make records"):
+        plots.read_records("thd_frequency.csv", ["frequency_hz", "model_dbc"])
+    (tmp_path / "thd_frequency.csv").write_text("frequency_hz,model_dbc\n1e5,minus sixty\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        plots.read_records("thd_frequency.csv", ["frequency_hz", "model_dbc"])
+    (tmp_path / "thd_frequency.csv").write_text("frequency_hz,model_dbc\n1e5,failed: no convergence\n")
+    assert np.isnan(plots.read_records("thd_frequency.csv", ["frequency_hz", "model_dbc"])["model_dbc"][0])
