@@ -384,9 +384,9 @@ def thd_frequency(runs):
     chosen = runs.select("thd", "tt")
     figure, (axes,) = new_figure()
     frequency = records["frequency_hz"]
-    model = np.isfinite(records["model_dbc"])
-    axes.semilogx(frequency[model], records["model_dbc"][model], "o-", markersize=3, linewidth=1.2,
-                  label="model, tt")
+    # A failed model point is NaN, which breaks the line there.
+    axes.semilogx(frequency, records["model_dbc"], "o-", markersize=3, linewidth=1.2,
+                  label="model, tt (build/records)")
     points = np.isfinite(records["transistor_dbc"])
     for run in chosen:
         settings = thd_settings(run.folder)
@@ -398,7 +398,7 @@ def thd_frequency(runs):
     axes.set_xlabel("Frequency (Hz), 500 mV peak about 0.6 V", fontsize=9)
     axes.set_ylabel("THD (dBc)", fontsize=9)
     axes.legend(fontsize=7)
-    finish(figure, "THD against frequency (model points missing where it fails, make records)", chosen)
+    finish(figure, "THD against frequency (no model point where the model fails)", chosen)
     return figure
 
 

@@ -28,7 +28,7 @@ The core is a current-feedback OTA (The Current-Feedback OTA, Sections 3 and 4):
 
 ## Results
 
-Every figure below comes from `signoff run signoff/vic.toml` with the core (vic_ccii, vic_ota, vic_rconv, vic_mirror and Cg) drawn and extracted, and vic_bias simulated as a schematic beside it, over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The worst value over the corners and conditions is given.
+The datasheet in doc/ holds the full table, the model beside the transistors, the curves and the known limits, and its table matches this one. Every figure below comes from `signoff run signoff/vic.toml` (in `.ci/run` on a fresh clone) with the core (vic_ccii, vic_ota, vic_rconv, vic_mirror and Cg) drawn and extracted, and vic_bias simulated as a schematic beside it, over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The worst value over the corners and conditions is given.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below comes from `signoff run signoff/vic.toml` with the core (vic_
 | wake, to 1% | 5 us | 2.88 us | slow_cold |
 | idd at VIN 0.6 V | 0.5 mA | 0.237 mA | tt |
 | ipd | 1 uA | 0.037 uA | fast |
-| model_thd | 3 dB | not built | |
+| model_thd, model against transistors | 3 dB | 1.29 dB | fast |
 
 The configuration also holds our own aims for large signals: an overshoot of at most 20%, no reversed output and a recovery within 5 us, after PD, a supply ramp and an input step below range. The recoveries are met (3.98 us at most). The overshoots (1.35 after PD, 2.29 after a supply ramp) and the reversed output below range (28 nA steady, a 9.4 uA glitch of about 20 ns) are not, and are listed in signoff/pending. Each drawn cell and the core pass their own configurations of kind analog (DRC, LVS and one row on the block alone), and the project's own LU.b and wide-metal checks (`make rules`) pass on every GDS. At the crossings of the ranges, run once outside CI with `make crossings` on the schematic, every limit holds (doc/crossings.md).
 
@@ -61,17 +61,21 @@ Run the macro at the typical corner (the drawn cells are built first, then the i
 
     make tt
 
-Pass the tests (the measurement package):
+Pass the tests (the measurement package and the model):
 
     python3 -m pip install -e ".[test]" && make test
 
-Draw the datasheet figures in doc/ from the last `signoff run` in build/signoff/vic. Each figure names the run that made it and whether the core was extracted, and a missing or unreadable run file stops the script with an error.
+The Python model (artivo/model.py, described in the model notes) is built by the model bench of signoff/vic.toml at every corner. Its long records at tt, THD against frequency and amplitude, linearity and the noise spectrum, with transistor THD points beside them, are a make target of their own. `MODEL_RUN=FOLDER` takes the model bench's folder of an earlier sign-off in place of a new run:
+
+    make records
+
+Draw the datasheet figures in doc/ from the last `signoff run` in build/signoff/vic and the records in build/records. Each figure names the run that made it and whether the core was extracted, and a missing or unreadable run file stops the script with an error.
 
     python3 -m pip install -e ".[plots]" && make plots
 
 `python3 -m artivo.plots FOLDER...` reads the --out folders of `signoff sim` runs in its place, and looks up every bench in every folder given.
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every GDS (`make layout`), runs the rule checks (`make rules`), then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make blocks` and `make crossings` run the block benches outside CI.
+CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every GDS (`make layout`), runs the rule checks (`make rules`), then `signoff run` on every configuration in signoff/ side by side (`make -j 6 signoff`), and prints signoff/pending. It took 22 minutes on this machine. `make blocks` and `make crossings` run the block benches outside CI.
 
 ## Layout of the repository
 
@@ -79,8 +83,8 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every G
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, with vic_core (the drawn core) and vic above them |
 | layout/ | one KLayout script a drawn cell, from the kit's PCells, the core's script, and the picture of the core |
-| benches/ | one ngspice deck a row, the loop bench's script, block benches in blocks/, and the block and crossing configuration |
-| artivo/ | coherent-sampling THD, Tian loop-gain extraction, ngspice data readers and the LU.b and wide-metal rule checks |
+| benches/ | one ngspice deck a row, the loop and model benches' scripts, the records script, block benches in blocks/, and the block and crossing configuration |
+| artivo/ | coherent-sampling THD, Tian loop-gain extraction, the converter's model, the datasheet plots, ngspice data readers and the LU.b and wide-metal rule checks |
 | tests/ | pytest tests of artivo, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the macro's configuration, one configuration a drawn cell, the locked limits and the pending list |
-| doc/ | design notes, noise notes, crossings, the design review table, the design failures and notes per block |
+| doc/ | datasheet and its plots, design notes, model notes and records, noise notes, crossings, the design review table, the design failures and notes per block |

@@ -103,3 +103,21 @@ Each entry is a failure met while the first cut was built, with its cause and it
 - Seen: with the kick enables wired to PD, the startup bench on the extracted core stopped at tt with "timestep too small", and signoff does not count a crash as a catch.
 - Cause: a bias cell at zero current leaves the extracted core's nodes without a defined level during the 100 us ramp.
 - Fix: the fault is judged by the wake row, which fails at all four corners without a crash once the wake bench treats a macro that never wakes as not woken.
+
+## A model with a linear Z network
+
+- Seen: the first model gave -69.1 dBc at tt against -72.6 dBc from the transistors (schematic), a miss of 3.5 dB. Its second harmonic was -71 dBc against -88 dBc.
+- Cause: a transient of the schematic at tt with ammeters in a scratch copy of the cells showed four times more second harmonic on Z than the follower's current gives through Rz and Cz. The lower window clamp on zz leaks about 0.2 uA at zref and grows exponentially below it, and zz swings by about 0.14 V at 100 kHz. The clamp supplies most of the gate's second-harmonic current, which the model had put on the follower.
+- Fix: the model takes the clamp's static curve from a DC sweep of the core (a current into x with g held, zz probed) and solves Z and g together. The miss at tt fell to 0.3 dB on the schematic and 1.3 dB extracted.
+
+## The mirror's zero taken at VDD
+
+- Seen: in CI the model missed the transistors by 44 dB at slow_cold, with a gain error of 13.8% at IOUT 1.6 and 2.5 V.
+- Cause: the model took the zero of the mirror's copy from a run with the gate at VDD. There the cascode gate's clamp lets MOC conduct backwards from IOUT into the pedestal on od, so the zero was 6 uA off at the two higher output levels.
+- Fix: the zero is the top of the gate sweep, where MS is off and the pedestal still sinks from MO. The bench refuses the sweep if the copy still moves there. slow_cold then agreed within 0.7 dB (extracted).
+
+## Operating points of the model's AC runs
+
+- Seen: at slow_cold the model bench's small-signal deck, which changed VIN and solved a new operating point from the nodeset of the first, either needed ngspice's transient fallback or landed on the state in which the bias cell carries no current.
+- Cause: one nodeset served five inputs, and the dead bias state is a valid DC solution.
+- Fix: each input point has its own operating-point deck with a supply ramp as the last resort, checked to convert, and hands its nodes to its own AC deck, as the loop bench does.

@@ -32,15 +32,16 @@ The noise of g and of the OTA reaches MS and MO alike and cancels in the output,
 
 ## Agreement
 
-The model bench through `signoff sim signoff/vic.toml model --corner C` on the extracted core gave:
+The model bench in `.ci/run` on a fresh clone (commit 329cc05, extracted core) gave:
 
 | Corner | Model THD | Transistors | Difference |
 |---|---|---|---|
-| tt | -69.2 dBc | -70.5 dBc | 1.33 dB |
-| slow | -65.1 dBc | -64.1 dBc | 1.03 dB |
-| fast | -68.9 dBc | -67.6 dBc | 1.37 dB |
+| tt | -69.4 dBc | -70.5 dBc | 1.10 dB |
+| slow | -65.1 dBc | -64.1 dBc | 1.02 dB |
+| slow_cold | -68.0 dBc | -68.7 dBc | 0.70 dB |
+| fast | -68.8 dBc | -67.6 dBc | 1.29 dB |
 
-On the schematic (the same bench with the schematic core) the differences are 0.26 dB at tt, 2.0 dB at slow, 0.04 dB at slow_cold and 0.97 dB at fast. The datasheet gives the figures of the last whole sign-off.
+On the schematic (the bench run by hand with the schematic core, before the thd deck's step went to 10 ns) the differences were 0.26 dB at tt, 2.0 dB at slow, 0.04 dB at slow_cold and 0.97 dB at fast. The datasheet sets the model's gain error, noise and wake-up beside the transistor rows.
 
 The first version of the model had a linear Z network and missed the transistors by 3.5 dB at tt on the schematic, with its second harmonic 17 dB too high. A transient of the schematic at tt, with ammeters in a scratch copy of the cells, showed that Z carried four times the second harmonic that the follower's current gives through Rz and Cz. The lower window clamp leaks about 0.2 uA at zref and grows exponentially below it, and zz swings by about 0.14 V at 100 kHz, so the clamp takes part in every cycle. It supplies most of the gate's second-harmonic current, which the follower would otherwise carry. With the clamp's static curve in the loop the second harmonic agrees.
 
@@ -53,4 +54,4 @@ The first version of the model had a linear Z network and missed the transistors
 
 ## Long records
 
-`make records` runs the model bench at tt on the extracted core and, from its parameter file, the model's THD against frequency (10 kHz to 1 MHz) and amplitude, its static linearity at the three output levels, and its noise spectrum from 100 Hz to 10 MHz, with the thd deck at four more frequencies on the same netlist beside the THD curve. It writes build/records/; the last run is copied in the records notes.
+`make records` runs the model bench at tt on the extracted core and, from its parameter file, the model's THD against frequency (10 kHz to 1 MHz) and amplitude, its static linearity at the three output levels, and its noise spectrum from 100 Hz to 10 MHz, with the thd deck at four more frequencies on the same netlist beside the THD curve. It writes build/records/, and the last run is copied in the records notes.
