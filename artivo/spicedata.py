@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -150,3 +151,20 @@ def read_named_wrdata(path, names):
             raise MeasurementError(f"{path}: the scale of vector '{name}' differs from the first vector's")
         vectors[name] = data[:, column]
     return scale, vectors
+
+
+def run_deck(folder, name, text):
+    """Write NAME.sp into folder, run ngspice in batch mode there and keep NAME.log.
+
+    Any line of the log that starts with 'error' or 'fatal', or a non-zero exit,
+    fails the run. Returns the log.
+    """
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    failed = [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))]
+    if done.returncode or failed:
+        raise MeasurementError(f"ngspice failed in {name}: {failed[:2] or done.returncode}")
+    return log

@@ -1,11 +1,10 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from artivo import MeasurementError
 from artivo import tian
-from artivo.spicedata import nodeset_from_wrdata
+from artivo.spicedata import nodeset_from_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -35,19 +34,11 @@ wrdata {stem}_i.txt v({node}) i(vprobe_{probe})
 
 
 def simulate(folder, name, control, extra=""):
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* loop bench, {name}\n"
-                    f".include {os.environ['SIGNOFF_HEADER']}\n"
-                    f".include {os.environ['SIGNOFF_NETLIST']}\n"
-                    f".include {ROOT / 'cells' / 'vic.spice'}\n"
-                    f"{(ROOT / 'benches' / 'loop.cir').read_text()}{extra}\n{control}.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))]
-    if done.returncode or failed:
-        raise MeasurementError(f"ngspice failed in {name}: {failed[:2] or done.returncode}")
-    return log
+    return run_deck(folder, name, f"* loop bench, {name}\n"
+                                  f".include {os.environ['SIGNOFF_HEADER']}\n"
+                                  f".include {os.environ['SIGNOFF_NETLIST']}\n"
+                                  f".include {ROOT / 'cells' / 'vic.spice'}\n"
+                                  f"{(ROOT / 'benches' / 'loop.cir').read_text()}{extra}\n{control}.end\n")
 
 
 def main():

@@ -1,6 +1,5 @@
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 from artivo import MeasurementError
 from artivo import model
 from artivo import thd as thd_measure
-from artivo.spicedata import nodeset_from_wrdata, read_wrdata
+from artivo.spicedata import nodeset_from_wrdata, read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -71,18 +70,10 @@ def inner_nodes():
 
 
 def simulate(folder, name, circuit, control, netlist=True):
-    deck = folder / f"{name}.sp"
     includes = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
     if netlist:
         includes += f".include {ROOT / 'cells' / 'vic.spice'}\n"
-    deck.write_text(f"* model bench, {name}\n{includes}{circuit}\n.control\n{control}\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith(("error", "fatal"))]
-    if done.returncode or failed:
-        raise MeasurementError(f"ngspice failed in {name}: {failed[:2] or done.returncode}")
-    return log
+    return run_deck(folder, name, f"* model bench, {name}\n{includes}{circuit}\n.control\n{control}\n.endc\n.end\n")
 
 
 def read_points(path, names):
@@ -93,7 +84,7 @@ def read_points(path, names):
 
 # OPERATING POINT
 def operating_point(folder, vin, tag):
-    """Found with a supply ramp as the last resort, checked to convert, and handed node by node
+    """Found with a supply ramp as the last resort, checked to be the running state, and handed node by node
     to the small-signal deck at the same input, as the loop bench does."""
     control = f"""optran 1 1 1 50n 40u 5u
 op
@@ -105,9 +96,10 @@ wrdata op_{tag}.txt v(gm) v(x) i(vrgnd) i(vout) {" ".join(inner_nodes())}
     simulate(folder, f"op_{tag}", CLOSED.format(vdd="{vdd}", vin=vin, vout=VOUT), control)
     values = read_points(folder / f"op_{tag}.txt", ["vg", "vx", "ir", "iout", "z", "zz"])
     point = {key: float(value[0]) for key, value in values.items()}
-    if abs(point["vx"] - vin) > 0.01 or abs(point["iout"] / point["ir"] - 1) > 0.05:
-        raise MeasurementError(f"the operating point at VIN = {vin} V does not convert (x at {point['vx']:.3f} V, "
-                               f"IOUT {point['iout'] * 1e6:.2f} uA, I(R) {point['ir'] * 1e6:.2f} uA)")
+    # The running state forces VIN onto x. How well IOUT then follows is the model's to predict.
+    if abs(point["vx"] - vin) > 0.01 or not point["ir"] > 0:
+        raise MeasurementError(f"the operating point at VIN = {vin} V is not the running state (x at "
+                               f"{point['vx']:.3f} V, I(R) {point['ir'] * 1e6:.2f} uA)")
     return nodeset_from_wrdata(folder / f"op_{tag}_all.txt"), point
 
 
@@ -214,18 +206,13 @@ wrdata bias.txt v(ib_ccii) v(ib_ota) v(ib_mir)
 
 # TRANSISTOR THD
 def transistor_thd(folder):
+    """The thd bench's own deck on this command's netlists."""
     circuit = (ROOT / "benches" / "thd.sp").read_text()
     body = "\n".join(line for line in circuit.splitlines()[1:]
                      if not line.startswith(".include") and line.strip() != ".end")
-    deck = folder / "transistor_thd.sp"
-    deck.write_text(f"* model bench, transistor THD\n.include {os.environ['SIGNOFF_HEADER']}\n"
-                    f".include {os.environ['SIGNOFF_NETLIST']}\n.include {ROOT / 'cells' / 'vic.spice'}\n"
-                    f"{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "transistor_thd.log").write_text(log)
-    if done.returncode or any(line.lstrip().lower().startswith(("error", "fatal")) for line in log.splitlines()):
-        raise MeasurementError("ngspice failed in the transistor THD run")
+    run_deck(folder, "transistor_thd", f"* model bench, transistor THD\n.include {os.environ['SIGNOFF_HEADER']}\n"
+                                       f".include {os.environ['SIGNOFF_NETLIST']}\n"
+                                       f".include {ROOT / 'cells' / 'vic.spice'}\n{body}\n.end\n")
     time, data = read_wrdata(folder / "thd.txt", ["iout"])
     return thd_measure.thd(time, data["iout"], F0, 8)
 

@@ -9,7 +9,7 @@ import numpy as np
 from artivo import MeasurementError
 from artivo import thd as thd_measure
 from artivo.model import Converter, ModelError
-from artivo.spicedata import read_wrdata
+from artivo.spicedata import read_wrdata, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "records"
@@ -23,25 +23,22 @@ AMPLITUDES = np.linspace(0.05, 0.5, 10)
 VIN_STATIC = np.linspace(0.1, 1.1, 101)
 NOISE_FREQUENCIES = np.logspace(2, 7, 51)
 
-THD_DECK = """* records: THD at {frequency:g} Hz, 500 mV peak about 0.6 V, output at 1.6 V
-.include {header}
-.include {netlist}
-.include {cells}
-vdd vdd 0 {{vdd}}
-vin vinsrc 0 dc 0.6 sin(0.6 0.5 {frequency:g})
-rin vinsrc vin 1k
-vpd pd 0 0
-vout outsrc 0 1.6
-rout outsrc iout 100
-cout iout 0 5p
-vrgnd rgnd 0 0
-xdut vdd 0 vin iout pd rgnd vic
-.control
-tran {step:g} {stop:g} 0 {step:g}
-wrdata thd.txt i(vout)
-.endc
-.end
-"""
+SIGNAL_LINE = "vin vinsrc 0 dc 0.6 sin(0.6 0.5 100k)"
+STEP_LINE = "tran 10n 120u 0 10n"
+
+
+def thd_deck(folder, frequency):
+    """The thd bench's deck on the model run's netlists, with its signal and time scaled to
+    another frequency: 4 periods to settle and 8 analysed, 1000 steps a period."""
+    text = (ROOT / "benches" / "thd.sp").read_text()
+    if text.count(SIGNAL_LINE) != 1 or text.count(STEP_LINE) != 1:
+        raise MeasurementError("benches/thd.sp no longer holds the signal and tran lines that the records scale")
+    period = 1 / frequency
+    text = text.replace(SIGNAL_LINE, f"vin vinsrc 0 dc 0.6 sin(0.6 0.5 {frequency:g})")
+    text = text.replace(STEP_LINE, f"tran {period / 1000:g} {12 * period:g} 0 {period / 1000:g}")
+    body = "\n".join(line for line in text.splitlines()[1:] if not line.startswith(".include"))
+    return (f"* records: THD at {frequency:g} Hz\n.include {folder / 'header.spice'}\n"
+            f".include {folder / 'cells.spice'}\n.include {ROOT / 'cells' / 'vic.spice'}\n{body}\n")
 
 
 def model_thd(converter, **signal):
@@ -69,18 +66,10 @@ def spice_init(folder):
 
 
 def transistor_thd(folder, frequency):
-    """The thd bench's deck at another frequency: 4 periods to settle and 8 analysed, 2000 steps a period."""
     run = OUT / f"thd_{frequency:g}"
     run.mkdir(parents=True, exist_ok=True)
-    period = 1 / frequency
-    (run / "thd.sp").write_text(THD_DECK.format(
-        frequency=frequency, header=folder / "header.spice", netlist=folder / "cells.spice",
-        cells=ROOT / "cells" / "vic.spice", step=period / 2000, stop=12 * period))
     (run / ".spiceinit").write_text(spice_init(folder))
-    done = subprocess.run(["ngspice", "-b", "thd.sp"], cwd=run, capture_output=True, text=True)
-    (run / "thd.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise MeasurementError(f"ngspice failed at {frequency:g} Hz")
+    run_deck(run, "thd", thd_deck(folder, frequency))
     time, data = read_wrdata(run / "thd.txt", ["iout"])
     return thd_measure.thd(time, data["iout"], frequency, 8).thd_dbc
 

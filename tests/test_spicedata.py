@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from artivo import MeasurementError
-from artivo.spicedata import nodeset_from_wrdata, read_wrdata
+from artivo.spicedata import nodeset_from_wrdata, read_wrdata, run_deck
 
 CASES = Path(__file__).parent / "cases"
 
@@ -104,3 +104,14 @@ def test_nodeset_refuses_a_sweep_or_a_garbled_value(tmp_path):
         nodeset_from_wrdata(path)
     with pytest.raises(MeasurementError):
         nodeset_from_wrdata(tmp_path / "missing.txt")
+
+
+def test_run_deck_returns_the_log_of_a_clean_run(tmp_path):
+    log = run_deck(tmp_path, "divider", "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    assert "v(b) = 5.000000e-01" in log
+    assert (tmp_path / "divider.log").read_text() == log
+
+
+def test_run_deck_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(MeasurementError, match="ngspice failed in broken"):
+        run_deck(tmp_path, "broken", "* broken\nv1 a 0 1\nr1 a b 1k\nq1 a b 0 nomodel\n.control\nop\n.endc\n.end\n")

@@ -99,7 +99,7 @@ Every plot is drawn by `make plots` (artivo/plots.py) from the run folders that 
 ## Known limits
 
 - THD is met with 4.1 dB to spare at slow, but the stretch goal of -70 dBc is missed at slow, slow_cold and fast. In transients of the schematic at the four corners, with ammeters in a scratch copy of the cells, the harmonics come from the lag of the follower copy, which lets the loop's residual reach the output, and from the current drawn at x that the output does not see (capacitance, and at 125 C the pull-down's leakage less its copy).
-- THD is a 100 kHz figure. At tt, 500 mV peak, the extracted core gives -89 dBc at 20 kHz, -84 dBc at 50 kHz and -70.5 dBc at 100 kHz, but -29 dBc at 200 kHz and -10 dBc at 500 kHz. The cause above 100 kHz has not been traced in a transient yet (records notes, `make records`).
+- THD is a 100 kHz figure. At tt, 500 mV peak, the extracted core gives -89 dBc at 20 kHz, -84 dBc at 50 kHz and -70.5 dBc at 100 kHz, but -29 dBc at 200 kHz and -10 dBc at 500 kHz. In a transient of the schematic at tt and 200 kHz (-30 dBc), the loop's residual current outgrows the follower's standing current of about 2 uA, the follower, which can only source, is cut off for 28% of each period, and x leaves VIN by up to 57 mV (records notes, `make records`).
 - The noise stretch goal of 45 nV/rtHz is missed (75.5 nV/rtHz). MS, MO and the follower copies set it.
 - The untrimmed output offset is up to 226 nA at 3 sigma, mostly from the conveyor's input pair.
 - After PD falls, IOUT overshoots its final value by 20 to 35% before settling within 2.9 us. After a 1 us supply ramp it overshoots to 1.7 to 2.3 times its final value before settling within 3.6 us. Both miss our aim of 20%. The peak after the ramp comes while VDD passes about 2 V, before the bias is up, and is the ramp's displacement current through the drain junction of the output cascode to its n-well on VDD (a transient of the schematic at slow_cold with ammeters in a scratch copy of the cells: 12 uA at VIN 0.1 V, 3 V/us).

@@ -120,4 +120,4 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 - Seen: at slow_cold the model bench's small-signal deck, which changed VIN and solved a new operating point from the nodeset of the first, either needed ngspice's transient fallback or landed on the state in which the bias cell carries no current.
 - Cause: one nodeset served five inputs, and the dead bias state is a valid DC solution.
-- Fix: each input point has its own operating-point deck with a supply ramp as the last resort, checked to convert, and hands its nodes to its own AC deck, as the loop bench does.
+- Fix: each input point has its own operating-point deck with a supply ramp as the last resort, checked to be the running state (x at VIN), and hands its nodes to its own AC deck, as the loop bench does.

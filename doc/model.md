@@ -45,6 +45,10 @@ On the schematic (the bench run by hand with the schematic core, before the thd 
 
 The first version of the model had a linear Z network and missed the transistors by 3.5 dB at tt on the schematic, with its second harmonic 17 dB too high. A transient of the schematic at tt, with ammeters in a scratch copy of the cells, showed that Z carried four times the second harmonic that the follower's current gives through Rz and Cz. The lower window clamp leaks about 0.2 uA at zref and grows exponentially below it, and zz swings by about 0.14 V at 100 kHz, so the clamp takes part in every cycle. It supplies most of the gate's second-harmonic current, which the follower would otherwise carry. With the clamp's static curve in the loop the second harmonic agrees.
 
+## The planted mirror fault
+
+The circuit fault tests/faults/mirror_unit_on_wrong_side.patch moves one MO unit to the MS side in the schematic and in the layout script alike, so the copy is 7 units against 9. The gm row catches it in CI. The model bench run by hand on a patched copy (`signoff sim signoff/vic.toml model --corner tt`, extracted core) reads a gain error of -21.5% against 0.024% without the fault, where the gm bench on the same copy reads 22.2%. THD falls to -40.7 dBc in the model and -44.1 dBc in the transistors.
+
 ## Limits
 
 - The model ignores the conveyor's tracking error (x against VIN). On the schematic at tt it gives x a second harmonic of -80 dBc, which partly cancels the x node's own.

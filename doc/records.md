@@ -2,7 +2,8 @@
 
 The tables below are build/records/records.md as `make records MODEL_RUN=FOLDER` wrote it, copied below this list without its title. FOLDER was the model bench's tt folder of `.ci/run` on a fresh clone of commit 329cc05, so the model's parameters come from the extracted core. Failed points are kept as the script printed them.
 
-- The transistors hold -89 dBc at 20 kHz and -84 dBc at 50 kHz, and fall apart above the thd row's 100 kHz: -29 dBc at 200 kHz and -10 dBc at 500 kHz. The model agrees within 1.1 dB at 100 kHz and is 4 to 5 dB pessimistic at 20 and 50 kHz. It has no follower cut-off, so it stops converging near 200 kHz, and its point at 681 kHz is not to be trusted.
+- The transistors hold -89 dBc at 20 kHz and -84 dBc at 50 kHz, and fall apart above the thd row's 100 kHz: -29 dBc at 200 kHz and -10 dBc at 500 kHz. In a transient of the schematic at tt and 200 kHz, the loop's residual current outgrows the follower's standing current of about 2 uA, so the follower, which can only source, is cut off for 28% of each period and x leaves VIN by up to 57 mV.
+- The model agrees within 1.1 dB at 100 kHz and is 4 to 5 dB pessimistic at 20 and 50 kHz. It has no follower cut-off, so it stops converging near 200 kHz, and its point at 681 kHz is not to be trusted.
 - The static deviation from a straight line is about 1.3 nA at every output level in the model, 0.002% of full scale.
 - The model's noise is the output noise of the core with g held, referred to VIN. Above the loop's crossover (about 1 MHz) the noise of g and of the OTA no longer cancels, which the model leaves out.
 
