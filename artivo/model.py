@@ -1,21 +1,3 @@
-"""Behavioural model of the converter, built from block simulations of the core.
-
-The output is the copy of the supply device plus the copy of the follower's
-current, so with I(MSC) the current that the supply mirror delivers to x and
-I(F) = I(R) - I(MSC) the follower's share of the resistor current,
-
-    IOUT = M(Vg, Vx) + (k - T1) * I(F) + Ie(Vx)
-
-with M the mirror's static copy (output against gate and x), k its slope, T1
-the residual transfer of a current moved from the follower to MS (the copy of
-the follower lags and differs in ratio), and Ie the part of the current drawn
-from x that does not return to the output (capacitance and the pull-down).
-The loop sets Vg: the OTA turns the follower current into a gate current
-through L(jw), and the gate bus takes it through its admittance Yg and the
-floor clamp's static current. Every function of Vg and Vx is a table read
-from a DC sweep of the drawn core with the loop opened at g, and every
-transfer a small-signal run of the core at its operating point.
-"""
 import json
 import math
 from pathlib import Path
@@ -32,7 +14,6 @@ POINTS = 512           # samples a period in the harmonic balance
 NEWTON_STEPS = 20
 SETTLED_TAIL = 0.05     # share of a record that must lie within the tolerance
 OFF_SLOPE = 1e-3        # MS counts as off where its slope is below this share of the sweep's largest
-SETTLE_DECADES = math.log(100)   # one pole settles to 1% in ln(100) time constants
 
 REQUIRED = ("f0_hz", "vin_dc", "vin_peak", "vout", "resistor", "follower_current_a", "mirror",
             "loop", "z_clamp", "x_node", "slew_a", "noise", "bias_start_s")
@@ -310,7 +291,18 @@ class MirrorTable:
 
 
 class Converter:
-    """The converter at one corner, from its parameter file."""
+    """The converter at one corner, from its parameter file.
+
+    With I(MSC) the current that the supply mirror delivers to x and
+    I(F) = VIN/R - I(MSC) the follower's share of the resistor current,
+
+        IOUT = M(Vg, Vx) + (k - T1) I(F) + Ie(Vx)
+
+    M is the mirror's static copy and k its slope, T1 the residual transfer of
+    a current moved from MS to the follower, and Ie the current drawn at x
+    that the output does not see. The loop through Z, the OTA and the gate
+    bus sets Vg (solve_gate).
+    """
 
     def __init__(self, parameters):
         missing = [name for name in REQUIRED if name not in parameters]
