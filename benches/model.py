@@ -1,6 +1,7 @@
 import json
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,7 +30,7 @@ vpd pd 0 0
 vrgnd rgnd 0 0
 """
 
-# The loop is closed through vprobe, which reads the OTA's output current;
+# The loop is closed through vprobe, which reads the OTA's output current.
 # iinject drives g with a current for the loop's own transfers.
 CLOSED = SOURCES + """
 vin vinsrc 0 dc {vin} ac 0
@@ -219,6 +220,10 @@ def transistor_thd(folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
+    # The transistor THD run, the longest, goes beside the block runs. This
+    # bench is among the last that signoff starts, when most cores are idle.
+    pool = ThreadPoolExecutor(max_workers=1)
+    transistor = pool.submit(transistor_thd, folder)
     try:
         signal = small_signal(folder)
         op = signal["centre"]
@@ -236,7 +241,7 @@ def main():
         macro = model.Converter.from_file(folder / "parameters.json")
 
         predicted = macro.thd()
-        measured = transistor_thd(folder)
+        measured = transistor.result()
         figures = {
             "thd_dbc": predicted.thd_dbc,
             "transistor_thd_dbc": measured.thd_dbc,
@@ -253,6 +258,8 @@ def main():
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    finally:
+        pool.shutdown(wait=True)
     return 0
 
 
