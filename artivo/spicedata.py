@@ -7,6 +7,23 @@ import numpy as np
 from artivo import MeasurementError
 
 
+def numbers(path, rows, width, expected):
+    """The rows (line number, fields) as a float array of the given width; every field finite."""
+    data = np.empty((len(rows), width))
+    for row, (number, fields) in enumerate(rows):
+        if len(fields) != width:
+            raise MeasurementError(f"{path}, line {number}: {len(fields)} columns, {expected} {width}")
+        for column, field in enumerate(fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasurementError(f"{path}, line {number}: '{field}' is not a number") from None
+            if not math.isfinite(value):
+                raise MeasurementError(f"{path}, line {number}: '{field}' is not a finite number")
+            data[row, column] = value
+    return data
+
+
 def read_wrdata(path, names):
     """Read the vectors that ngspice's wrdata wrote, in the order given by names.
 
@@ -47,19 +64,7 @@ def read_wrdata(path, names):
         raise MeasurementError(f"{path}: {width} columns, but {count} real vectors take {2 * count} "
                                f"and {count} complex vectors {3 * count}")
 
-    # VALUES
-    data = np.empty((len(rows), width))
-    for row, (number, fields) in enumerate(rows):
-        if len(fields) != width:
-            raise MeasurementError(f"{path}, line {number}: {len(fields)} columns, expected {width}")
-        for column, field in enumerate(fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasurementError(f"{path}, line {number}: '{field}' is not a number") from None
-            if not math.isfinite(value):
-                raise MeasurementError(f"{path}, line {number}: '{field}' is not a finite number")
-            data[row, column] = value
+    data = numbers(path, rows, width, "expected")
 
     # SCALE AND VECTORS
     scale = data[:, 0]
@@ -130,19 +135,7 @@ def read_named_wrdata(path, names):
             raise MeasurementError(f"{path}: no vector '{name}' (the file holds {', '.join(held)})")
         columns[name] = 2 * held.index(name.lower()) + 1
 
-    # VALUES
-    data = np.empty((len(lines) - 1, len(header)))
-    for row, (number, fields) in enumerate(lines[1:]):
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path}, line {number}: {len(fields)} columns, the header names {len(header)}")
-        for column, field in enumerate(fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasurementError(f"{path}, line {number}: '{field}' is not a number") from None
-            if not math.isfinite(value):
-                raise MeasurementError(f"{path}, line {number}: '{field}' is not a finite number")
-            data[row, column] = value
+    data = numbers(path, lines[1:], len(header), "the header names")
 
     scale = data[:, 0]
     vectors = {}
