@@ -28,7 +28,7 @@ meas tran highest max iout from=40u to=60u
 
 * REVERSAL
 * The output only sources current; anything below zero is a reversal. The
-* steady figure is taken over the last 5 us at 0 V, the transient one over
+* resting figure is taken over the last 5 us at 0 V, the transient one over
 * the whole excursion and its two edges.
 meas tran resting avg iout from=35u to=40u
 let i_reversed_na = 0

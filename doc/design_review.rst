@@ -135,8 +135,8 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - L3
      - VIN from 0.1 V to 0 V: MS and MO turned off, the pedestals pulled sd and od down, and the output reversed to -5.5 uA (slow_cold) and -7.9 uA (ff, 3.0 V, 125 C); back at 0.1 V it peaked 6 to 9 times its final value and settled in 5.4 to 6.8 us.
      - blocks function below range
-     - The floor on I(MS) and the clamp on the cascode gate keep G and vc near their running levels. The pedestals still exceed the floor, so sd and od fall to about 0.1 V at 0 V input. The steady output at 0 V is 0 to 28 nA reversed (slow, IOUT 2.5 V, through MOC conducting backwards into the pedestal on od, as a scratch transient of the schematic showed), and the return edge gives a glitch of up to 9.4 uA reversed for about 20 ns (slow_cold); both are pending.
-     - below bench (own rows): recovery 2.60 to 3.98 us; steady reversal 0 to 28 nA; glitch 0.18 to 9.4 uA.
+     - The floor on I(MS) and the clamp on the cascode gate keep G and vc near their running levels. The pedestals still exceed the floor, so sd and od fall to about 0.1 V at 0 V input. The output 15 to 20 us after the step to 0 V is 0 to 28 nA reversed (slow, IOUT 2.5 V, through MOC conducting backwards into the pedestal on od, as a scratch transient of the schematic showed), and the return edge gives a glitch of up to 9.4 uA reversed for about 20 ns (slow_cold); both are pending.
+     - below bench (own rows): recovery 2.60 to 3.98 us; reversal 15 to 20 us after the step 0 to 28 nA; glitch 0.18 to 9.4 uA.
    * - L4
      - The upper Z clamp's PMOS sat in an n-well on VDD, so the body effect put it 0.41 to 0.51 V above zref instead of 0.3 V.
      - risks wake

@@ -49,7 +49,7 @@ The datasheet in doc/ holds the full table, the model beside the transistors, th
 | ipd | 1 uA | 0.037 uA | fast |
 | model_thd, model against transistors | 3 dB | 1.29 dB | fast |
 
-The configuration also holds our own aims for large signals: an overshoot of at most 20%, no reversed output and a recovery within 5 us, after PD, a supply ramp and an input step below range. The recoveries are met (3.98 us at most). The overshoots (1.35 after PD, 2.29 after a supply ramp) and the reversed output below range (28 nA steady, a 9.4 uA glitch of about 20 ns) are not, and are listed in signoff/pending. Each drawn cell and the core pass their own configurations of kind analog (DRC, LVS and one row on the block alone), and the project's own LU.b and wide-metal checks (`make rules`) pass on every GDS. At the crossings of the ranges, run once outside CI with `make crossings` on the schematic, every limit holds (doc/crossings.md).
+The configuration also holds our own aims for large signals: an overshoot of at most 20%, no reversed output and a recovery within 5 us, after PD, a supply ramp and an input step below range. The recoveries are met (3.98 us at most). The overshoots (1.35 after PD, 2.29 after a supply ramp) and the reversed output below range (28 nA 15 to 20 us after a step to 0 V, a 9.4 uA glitch of about 20 ns) are not, and are listed in signoff/pending. Each drawn cell and the core pass their own configurations of kind analog (DRC, LVS and one row on the block alone), and the project's own LU.b and wide-metal checks (`make rules`) pass on every GDS. At the crossings of the ranges, run once outside CI with `make crossings` on the schematic, every limit holds (doc/crossings.md).
 
 signoff/pending lists every row that is not met, and every part that is not built yet, with its reason.
 

@@ -55,7 +55,7 @@ Our own aims for large signals are rows of the same configuration:
 | wake_peak, IOUT peak over final after PD falls | 1.2 | 1.35, missed | slow_cold | extracted |
 | startup_iout, to 1% after a 1 us supply ramp | 5 us | 3.60 us | slow_cold | extracted |
 | startup_peak, after the same ramp | 1.2 | 2.29, missed | slow_cold | extracted |
-| below_reversal, steady with VIN at 0 V | 1 nA | 27.6 nA, missed | slow, IOUT at 2.5 V | extracted |
+| below_reversal, 15 to 20 us after VIN steps to 0 V | 1 nA | 27.6 nA, missed | slow, IOUT at 2.5 V | extracted |
 | below_glitch, any instant of a step 0.1 to 0 to 0.1 V | 1 nA | 9.36 uA for about 20 ns, missed | slow_cold, IOUT at 2.5 V | extracted |
 | below_recovery, to 1% after VIN returns to 0.1 V | 5 us | 3.98 us | slow, IOUT at 0.8 V | extracted |
 
@@ -103,6 +103,6 @@ Every plot is drawn by `make plots` (artivo/plots.py) from the run folders that 
 - The noise stretch goal of 45 nV/rtHz is missed (75.5 nV/rtHz). MS, MO and the follower copies set it.
 - The untrimmed output offset is up to 226 nA at 3 sigma, mostly from the conveyor's input pair.
 - After PD falls, IOUT overshoots its final value by 20 to 35% before settling within 2.9 us. After a 1 us supply ramp it overshoots to 1.7 to 2.3 times its final value before settling within 3.6 us. Both miss our aim of 20%. The peak after the ramp comes while VDD passes about 2 V, before the bias is up, and is the ramp's displacement current through the drain junction of the output cascode to its n-well on VDD (a transient of the schematic at slow_cold with ammeters in a scratch copy of the cells: 12 uA at VIN 0.1 V, 3 V/us).
-- With VIN below its range (0 V), the output rests near zero, but at slow with IOUT at 2.5 V it sinks 28 nA, and when VIN returns to 0.1 V it reverses by up to 9.4 uA for about 20 ns at slow_cold. Both miss our aim of no reversal. The output recovers within 4 us.
+- With VIN below its range (0 V), the output rests near zero, but at slow with IOUT at 2.5 V it still sinks 28 nA 15 to 20 us after the step, while the cascode gate recovers from the step at about 1 mV/us (the operating point at 0 V has no reversal, schematic). When VIN returns to 0.1 V the output reverses by up to 9.4 uA for about 20 ns at slow_cold. Both miss our aim of no reversal. The output recovers within 4 us.
 - The model has no follower cut-off and no tracking error of x. It fails above about 150 kHz at full amplitude, where the loop's residual is large (records notes).
 - The bias cell is a schematic beside the drawn core.

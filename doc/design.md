@@ -73,9 +73,9 @@ The results against our own aims (20% overshoot, no reversal, 5 us recovery), fr
 |---|---|---|---|
 | PD release, VIN 1.0 V | 1.77 to 2.88 us | 1.20 to 1.35 | none |
 | 1 us supply ramp, VIN 0.1 and 1.0 V, IOUT 2.5 V | 2.44 to 3.60 us | 1.72 to 2.29 | none |
-| VIN 0.1 to 0 to 0.1 V, IOUT 0.8 and 2.5 V | 2.60 to 3.98 us | | 0 to 28 nA steady at 0 V (slow); 0.18 to 9.4 uA for about 20 ns at the return edge (slow_cold worst) |
+| VIN 0.1 to 0 to 0.1 V, IOUT 0.8 and 2.5 V | 2.60 to 3.98 us | | 0 to 28 nA 15 to 20 us after the step to 0 V (slow); 0.18 to 9.4 uA for about 20 ns at the return edge (slow_cold worst) |
 
-The peaks and the reversal miss our aims and are on the pending list. The peak after a supply ramp is not the loop's. In a transient of the schematic at slow_cold with ammeters in a scratch copy of the cells, it comes at 0.68 us, while VDD passes 2 V and before the bias is up, and MOC carries all of it: the ramp's 3 V/us through the drain junction of the 1000 um cascode to its n-well on VDD gives about 12 uA, against 4.6 uA of final current at VIN 0.1 V. A smaller output cascode would cost headroom at IOUT 2.5 V, so no fix has been tried. In a transient of the below bench on the schematic at slow_cold, the pedestals exceed the floor at VIN 0 V, so sd and od fall to about 0.1 V and the output rests near zero. The steady reversal at 125 C is not the pull-down's copy, as an earlier reading of the same bench had it. With ammeters in a scratch copy of the cells (schematic, slow, IOUT 2.5 V), IOUT sinks 209 nA at VIN 0 V, xmx7 carries 6 pA of it, and MOC carries all the rest backwards: with od pulled to 0.31 V by its pedestal and the cascode gate vc at 2.0 V, IOUT at 2.5 V acts as MOC's source. The extracted core gives 28 nA in the same case. The glitch at the return edge comes from the follower loop, which was cut off while x sat above VIN and overshoots to about 67 uA for 20 ns when it recovers (slow_cold, same scratch cells). Its diode then drops more than VDD less IOUT across the 50 kOhm source resistor, so the copy to IOUT is driven out of saturation and IOFS sinks about 20 uA for a few ns.
+The peaks and the reversal miss our aims and are on the pending list. The peak after a supply ramp is not the loop's. In a transient of the schematic at slow_cold with ammeters in a scratch copy of the cells, it comes at 0.68 us, while VDD passes 2 V and before the bias is up, and MOC carries all of it: the ramp's 3 V/us through the drain junction of the 1000 um cascode to its n-well on VDD gives about 12 uA, against 4.6 uA of final current at VIN 0.1 V. A smaller output cascode would cost headroom at IOUT 2.5 V, so no fix has been tried. In a transient of the below bench on the schematic at slow_cold, the pedestals exceed the floor at VIN 0 V, so sd and od fall to about 0.1 V and the output rests near zero. The steady reversal at 125 C is not the pull-down's copy, as an earlier reading of the same bench had it. With ammeters in a scratch copy of the cells (schematic, slow, IOUT 2.5 V), IOUT sinks 209 nA at VIN 0 V, xmx7 carries 6 pA of it, and MOC carries all the rest backwards: with od pulled to 0.31 V by its pedestal and the cascode gate vc at 2.0 V, IOUT at 2.5 V acts as MOC's source. The state is not steady. The operating point of the same circuit at VIN 0 V has vc at 2.27 V and IOUT at +3.6 nA. When sd and od fall by 2.4 V at the step, the cascodes' gate capacitance pulls vc down, and only the replica's floor current, some tens of nA, pulls it back, at about 1 mV/us, so vc is still 0.28 V low when the bench reads the output 15 to 20 us after the step. The extracted core gives 28 nA in the same case. The glitch at the return edge comes from the follower loop, which was cut off while x sat above VIN and overshoots to about 67 uA for 20 ns when it recovers (slow_cold, same scratch cells). Its diode then drops more than VDD less IOUT across the 50 kOhm source resistor, so the copy to IOUT is driven out of saturation and IOFS sinks about 20 uA for a few ns.
 
 ## Offset
 
