@@ -311,16 +311,7 @@ def noise_spectrum(runs):
 # LOOP GAIN
 def loop_response(folder, stem):
     """Frequency, return ratio and margins of one Tian probe."""
-    sweeps = []
-    for path in (folder / f"{stem}_v.txt", folder / f"{stem}_i.txt"):
-        frequency, vectors = read_wrdata(path, ["v", "i"])
-        if not np.iscomplexobj(vectors["v"]):
-            raise MeasurementError(f"{path}: holds real vectors, the probe needs complex AC vectors")
-        sweeps.append((frequency, vectors["v"], vectors["i"]))
-    (frequency, v1, i1), (frequency_2, v2, i2) = sweeps
-    if not np.array_equal(frequency, frequency_2):
-        raise MeasurementError(f"{folder}: the two {stem} runs were swept over different frequencies")
-    ratio = tian.loop_gain(v1, i1, v2, i2)
+    frequency, ratio = tian.read_probe(folder / f"{stem}_v.txt", folder / f"{stem}_i.txt")
     result = tian.margins(frequency, ratio)
 
     # Phase taken as tian.margins takes it, so the plot and the margin agree

@@ -170,8 +170,8 @@ def _frequencies(text):
         raise argparse.ArgumentTypeError(f"not a list of frequencies: {text}") from None
 
 
-def measure(voltage_run, current_run, at=()):
-    """Margins of one probe from its two wrdata files, each holding v(x) then i(Vi)."""
+def read_probe(voltage_run, current_run):
+    """Frequency and return ratio of one probe from its two wrdata files, each holding v(x) then i(Vi)."""
     runs = []
     for path in (voltage_run, current_run):
         frequency, vectors = read_wrdata(path, ["v", "i"])
@@ -181,7 +181,12 @@ def measure(voltage_run, current_run, at=()):
     (frequency, v1, i1), (frequency_2, v2, i2) = runs
     if not np.array_equal(frequency, frequency_2):
         raise MeasurementError("the two runs were swept over different frequencies")
-    return margins(frequency, loop_gain(v1, i1, v2, i2), at=at)
+    return frequency, loop_gain(v1, i1, v2, i2)
+
+
+def measure(voltage_run, current_run, at=()):
+    """Margins of one probe from its two wrdata files."""
+    return margins(*read_probe(voltage_run, current_run), at=at)
 
 
 def report(result, prefix=""):
