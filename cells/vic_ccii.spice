@@ -57,6 +57,17 @@ xrdc VDD sdc VSS rppd w=0.5u l=98u b=0
 xmpo IOFS nd sdo VDD sg13_hv_pmos w=10u l=2u ng=2     ; to IOUT
 xrdo VDD sdo VSS rppd w=0.5u l=98u b=0
 
+* FOLLOWER GATE FLOOR
+* With VIN below x, the amplifier pulls o2 under the follower's threshold. On
+* VIN's return the follower then overshoots x by 0.3 V, and nd falls 2 V in a
+* few ns, which couples through the copy's gate into IOUT and reverses it for
+* about 20 ns. xmlc holds o2 near the threshold of a replica of xmf, so the
+* follower keeps a trickle into x and its loop stays closed.
+xmlp fl pb VDD VDD sg13_hv_pmos w=0.5u l=2u            ; 0.5 uA into the stack
+xmls fl fl fr VSS sg13_hv_nmos w=2u l=0.5u             ; level, as xmlc at a tenth of its width
+xmlr fr fr VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2      ; replica of xmf at a quarter of its current
+xmlc VDD fl o2 VSS sg13_hv_nmos w=20u l=0.5u ng=4      ; clamp, wide so its level holds at -40 C
+
 * Z OUTPUT
 * Z receives Iref less the follower current (CCII-).
 xmnd nq nq VSS VSS sg13_hv_nmos w=2u l=4u

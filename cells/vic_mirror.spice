@@ -40,8 +40,11 @@ xmo8 od G so8 VDD sg13_hv_pmos w=75u l=4u ng=8         $ eight units, 2400 um2
 xro8 VDD so8 VSS rppd w=2u l=83.6u b=0
 
 * CASCODES
-xmsc XD vc sd VDD sg13_hv_pmos w=1000u l=1u ng=100     $ Vdsat 0.148 V at 60 uA hot, l = 1u keeps gm/gds near 700
-xmoc OUT vc od VDD sg13_hv_pmos w=1000u l=1u ng=100    $ same as xmsc, so sd and od sit alike
+* Their drain junctions sit in the n-well on VDD, so a supply ramp pushes
+* C dV/dt into IOUT before the bias is up. 500 um keeps that under the final
+* current at VIN 0.1 V and still leaves od its headroom at IOUT 2.5 V.
+xmsc XD vc sd VDD sg13_hv_pmos w=500u l=1u ng=50       $ l = 1u keeps gm/gds near 700
+xmoc OUT vc od VDD sg13_hv_pmos w=500u l=1u ng=50      $ same as xmsc, so sd and od sit alike
 
 * CASCODE BIAS
 * xmr senses G, so the bias current follows I(MS) over temperature. xmd0 is
@@ -63,7 +66,7 @@ xmd1 vc vc sb VDD sg13_hv_pmos w=8u l=1u ng=1          $ about 8x the density of
 * the floor current's density, so I(MS) stays above about 0.5 uA in every
 * state with the bias up. In range it leaks below 2 uA into G, which the OTA
 * supplies. xmcv holds vc below r1 in the same way: after PD, the replica
-* branch alone would take several us to pull the 6 pF of cascode gates down
+* branch alone would take several us to pull the cascode gates down
 * from VDD.
 xmnb IB IB VSS VSS sg13_hv_nmos w=2u l=4u ng=1         $ input diode for IB
 xmnf r1 IB VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1      $ IB/16, 0.25 uA
@@ -72,6 +75,11 @@ xmnk gc IB VSS VSS sg13_hv_nmos w=2u l=16u ng=1        $ IB/4, 1 uA through the 
 xmcd r1 gc gc VDD sg13_hv_pmos w=16u l=1u ng=2         $ level shifter, one threshold below r1
 xmcl VSS gc G VDD sg13_hv_pmos w=64u l=1u ng=8         $ 4x xmcd: 4 uA at G = r1, enough for the OTA's 6 uA at 15 mV more
 xmcv VSS gc vc VDD sg13_hv_pmos w=16u l=1u ng=2        $ as xmcd, off while vc sits below r1
+
+* Below the input range MS falls under its pedestal and sd and od collapse.
+* xmvu then lifts vc to the xmcv clamp near r1, so that MOC stays off with IOUT
+* at 2.5 V and cannot carry current back from the output into od.
+xmvu vc sd VDD VDD sg13_hv_pmos w=1u l=8u ng=1          $ off while sd sits within a threshold of VDD
 
 * PEDESTAL REFERENCE
 * The copy is four diode-sized devices, two in series and two in parallel: the

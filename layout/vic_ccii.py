@@ -351,6 +351,14 @@ loads = row(math.ceil((xsn2.box.right + 1.0) / PITCH) * PITCH, signal_y, [
     ("nmos", 8.0, 4.0, 1, "VSS", "VSS", "VSS"),
 ], gate_side="drain")
 dummy1, xm5, xm3, xm4, dummy2 = loads
+
+# FOLLOWER GATE FLOOR
+# The clamp, its level device and the replica of xmf sit right of the loads.
+xmlc, xmls, xmlr = row(math.ceil((dummy2.box.right + 1.6) / PITCH) * PITCH, signal_y, [
+    ("nmos", 20.0, 0.5, 4, "o2", "VDD", "fl"),
+    ("nmos", 2.0, 0.5, 1, "fr", "fl", "fl"),
+    ("nmos", 10.0, 0.5, 2, "VSS", "fr", "fr"),
+], gate_side="drain")
 upper_tie = tap("ptap1", lower_x, 29.12, lower_length)
 
 # PMOS ROWS
@@ -363,6 +371,9 @@ xm6c, xm6, xmptc, xmpt = row(math.ceil((input_pair.right + 1.0) / PITCH) * PITCH
     ("pmos", 12.0, 2.0, 3, "VDD", "n6", "pb"),
     ("pmos", 24.0, 1.0, 6, "nt", "ts", "vcp"),
     ("pmos", 24.0, 2.0, 6, "VDD", "nt", "pb"),
+], flip=True)
+xmlp, = row(math.ceil((xmpt.box.right + 1.6) / PITCH) * PITCH, pair_y - 4.16, [
+    ("pmos", 0.5, 2.0, 1, "VDD", "fl", "pb"),
 ], flip=True)
 upper_y = 62.4
 copies_box = copies(2.08, upper_y)
@@ -607,6 +618,22 @@ wire("IOFS", 2, (95.68, 38.48), (103.48, 38.48))
 
 # nrf
 wire("nrf", 1, node(xmpr.drain), (46.8, 55.64), (46.8, 59.8), node(xmprc.source))
+
+# FLOOR ON o2
+# o2 continues along channel D to the clamp, which takes VDD from the well
+# tie. fl climbs on Metal2 between the nxa and IOFS drops to xmlp.
+wire("o2", 1, (58.76, D["o2"]), (81.64, D["o2"]), "via", node(xmlc.source, 81.64), "via")
+via("VDD", *node(xmlc.drain, 82.16))
+wire("VDD", 2, node(xmlc.drain, 82.16), (82.16, well_tie.center().y), "via")
+diode("fl", xmls)
+wire("fl", 1, node(xmls.drain), (xmlc.gate[0], node(xmls.drain)[1]), xmlc.gate)
+wire("fl", 1, xmlc.gate, (xmlc.gate[0], 27.04), (node(xmlp.drain)[0], 27.04), "via", node(xmlp.drain), "via")
+diode("fr", xmlr)
+wire("fr", 1, node(xmls.source), (89.96, node(xmls.source)[1]), (89.96, node(xmlr.drain)[1]), node(xmlr.drain))
+metal("VSS", 1, xmlr.source.left, F["VSS"], xmlr.source.right, xmlr.source.top)
+jog("pb", xmlp.gate, B["pb"])
+wire("pb", 1, (89.96, B["pb"]), (xmlp.gate[0], B["pb"]))
+wire("VDD", 1, (node(xmpt.source)[0], B["VDD"]), (node(xmlp.source)[0], B["VDD"]), node(xmlp.source))
 
 # SOURCE RESISTORS TO THE COPIES
 # Each source head steps out to its own Metal2 drop at the left edge, the

@@ -339,8 +339,8 @@ for net, (x1, x2) in (("sd", SD_DOWN), ("od", OD_DOWN)):
 # MSC and MOC side by side in the same orientation, each with its source
 # strap under both sd and od lines and its drains under both XD and OUT
 # tracks, so that only the vias differ.
-cascodes = {"XD": mos("pmosHV", 8.0, PMOS_BOTTOM, w="1000u", l="1u", ng="100"),
-            "OUT": mos("pmosHV", 151.0, PMOS_BOTTOM, w="1000u", l="1u", ng="100")}
+cascodes = {"XD": mos("pmosHV", 8.0, PMOS_BOTTOM, w="500u", l="1u", ng="50"),
+            "OUT": mos("pmosHV", 151.0, PMOS_BOTTOM, w="500u", l="1u", ng="50")}
 cascode_right = cascodes["OUT"].activ.right
 for net, line in (("XD", XD_TRACK), ("OUT", OUT_TRACK)):
     shape(METAL2, 0.0, line[0], cascode_right, line[1])
@@ -350,8 +350,8 @@ for net, line in (("sd", SD_LINE), ("od", OD_LINE)):
     via1(x1 + 0.3, sum(line) / 2)
 for drain, device in cascodes.items():
     source_line = SD_LINE if drain == "XD" else OD_LINE
-    drain_vias(device, range(1, 101, 2), *(XD_TRACK if drain == "XD" else OUT_TRACK))
-    box = strap(device, range(0, 101, 2), *CASCODE_STRAP)
+    drain_vias(device, range(1, 51, 2), *(XD_TRACK if drain == "XD" else OUT_TRACK))
+    box = strap(device, range(0, 51, 2), *CASCODE_STRAP)
     via_row(box.left + 0.5, box.right - 0.5, sum(source_line) / 2, pitch=1.38)
     bar = gate_bar(device, "below")
     drop("vc", device.activ.left + 1.0, bar.top)
@@ -380,7 +380,7 @@ source_heads = {"p2": xrp2[1], "p1": xrp1[1], "s0": xrd0[0], "sr": xrr[0]}
 # Gate bars face the channel. Sources go to a strap over the device, drains
 # to Metal2 over the Activ and from its side down into the channel.
 pmos_vdd = OD_LINE     # the PMOS VDD line continues the od line's height
-pmos_taps = [(292.5, 303.5), (307.0, 343.0), (346.5, 426.0)]
+pmos_taps = [(292.5, 303.5), (307.0, 343.0), (346.5, 434.0)]
 
 
 def pmos_device(x, w, l, ng, gate, source, drain, drain_side, source_side=None, drain_y=None):
@@ -431,13 +431,14 @@ pmos_device(405.5, "16u", "1u", "2", "gc", "vc", "VSS", "right", source_side="le
 pmos_device(412.0, "1u", "1u", "1", "PDB", "VDD", "pg", None)  # xpcp
 pmos_device(416.0, "1u", "1u", "1", "PDB", "VDD", "vc", None)  # xpcv
 pmos_device(420.0, "1u", "1u", "1", "PDB", "VDD", "gc", None)  # xpcg
+pmos_device(424.0, "1u", "8u", "1", "sd", "VDD", "vc", None)  # xmvu
 for x1, x2 in pmos_taps:
     box = ntap(x1, x2, LOWER_TAP)
     shape(METAL1, box.left, pmos_vdd[0], box.right, box.top)
     via_row(box.left + 0.3, box.right - 0.3, sum(pmos_vdd) / 2, pitch=1.0)
 shape(METAL2, 292.0, pmos_vdd[0], 472.0, pmos_vdd[1])
 shape(METAL2, 468.0, pmos_vdd[0], 472.0, LOWER_VDD[1])
-lower_well = pya.DBox(6.5, LOWER_WELL[0], 427.5, LOWER_WELL[1])
+lower_well = pya.DBox(6.5, LOWER_WELL[0], 435.5, LOWER_WELL[1])
 shape(NWELL, lower_well.left, lower_well.bottom, lower_well.right, lower_well.top)
 shape(THICK_OXIDE, lower_well.left, lower_well.bottom, lower_well.right, lower_well.top)
 shape(METAL2, 7.0, LOWER_VDD[0], CELL_WIDTH - 1.0, LOWER_VDD[1])

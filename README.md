@@ -32,24 +32,24 @@ The datasheet in doc/ holds the full table, the model beside the transistors, th
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| func_tt, error of full scale | 2 % | 0.0066 % | tt |
+| func_tt, error of full scale | 2 % | 0.0069 % | tt |
 | func, error of full scale | 2 % | 0.038 % | fast |
-| gm, slope error against 1/R | 1 % | 0.102 % | fast, IOUT at 2.5 V |
-| gm_mc, 30 mismatch samples | 1 % | 0.245 % | fast, IOUT at 2.5 V |
-| offset, 3 sigma (reported only) | none | 226 nA | |
-| thd at 100 kHz | -60 dBc | -64.1 dBc | slow |
-| thd stretch | -70 dBc | -64.1 dBc, missed | slow |
-| noise at 10 kHz | 80 nV/rtHz | 75.5 nV/rtHz | tt (75.6 on the schematic) |
+| gm, slope error against 1/R | 1 % | 0.109 % | fast, IOUT at 2.5 V |
+| gm_mc, 30 mismatch samples | 1 % | 0.270 % | fast, IOUT at 2.5 V |
+| offset, 3 sigma (reported only) | none | 211 nA | fast, IOUT at 2.5 V |
+| thd at 100 kHz | -60 dBc | -63.5 dBc | slow |
+| thd stretch | -70 dBc | -63.5 dBc, missed | slow |
+| noise at 10 kHz | 80 nV/rtHz | 75.5 nV/rtHz | tt |
 | noise stretch | 45 nV/rtHz | 75.5 nV/rtHz, missed | tt |
-| pm, main loop | 55 deg | 57.2 deg | fast, VIN 1.1 V |
-| buffer_pm, follower loop | 55 deg | 64.4 deg | fast, VIN 1.1 V |
+| pm, main loop | 55 deg | 57.0 deg | fast, VIN 1.1 V |
+| buffer_pm, follower loop | 55 deg | 62.5 deg | fast, VIN 1.1 V |
 | startup | 5 us | 1.04 us | slow_cold |
-| wake, to 1% | 5 us | 2.88 us | slow_cold |
+| wake, to 1% | 5 us | 2.51 us | slow_cold |
 | idd at VIN 0.6 V | 0.5 mA | 0.237 mA | tt |
-| ipd | 1 uA | 0.037 uA | fast |
-| model_thd, model against transistors | 3 dB | 1.29 dB | fast |
+| ipd | 1 uA | 0.027 uA | fast |
+| model_thd, model against transistors | 3 dB | 1.23 dB | tt |
 
-The configuration also holds our own aims for large signals: an overshoot of at most 20%, no reversed output and a recovery within 5 us, after PD, a supply ramp and an input step below range. The recoveries are met (3.98 us at most). The overshoots (1.35 after PD, 2.29 after a supply ramp) and the reversed output below range (28 nA 15 to 20 us after a step to 0 V, a 9.4 uA glitch of about 20 ns) are not, and are listed in signoff/pending. Each drawn cell and the core pass their own configurations of kind analog (DRC, LVS and one row on the block alone), and the project's own LU.b and wide-metal checks (`make rules`) pass on every GDS. At the crossings of the ranges, run once outside CI with `make crossings` on the schematic, every limit holds (doc/crossings.md).
+The configuration also holds our own aims for large signals: an overshoot of at most 20%, no reversed output and a recovery within 5 us, after PD, a supply ramp and an input step below range. The recoveries (4.14 us at most) and the aim of no reversed output are met. The overshoots (1.26 after PD, 2.34 after a supply ramp, 1.39 on VIN's return from below range) are not, and are listed in signoff/pending. Each drawn cell and the core pass their own configurations of kind analog (DRC, LVS and one row on the block alone), and the project's own LU.b and wide-metal checks (`make rules`) pass on every GDS. At the crossings of the ranges, run once outside CI with `make crossings` on the schematic, every limit holds (the crossings notes in doc/).
 
 signoff/pending lists every row that is not met, and every part that is not built yet, with its reason.
 

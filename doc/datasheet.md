@@ -31,33 +31,34 @@ The runs are those of `.ci/run` on commit 329cc05 (build/signoff/vic/spec/values
 
 | Row | Limit | Worst | Corner and condition | Source |
 |---|---|---|---|---|
-| func_tt, error of full scale after a PD release | 2 % | 0.0066 % | tt | extracted |
+| func_tt, error of full scale after a PD release | 2 % | 0.0069 % | tt | extracted |
 | func, the same at every corner | 2 % | 0.038 % | fast | extracted |
-| gm, slope over 0.1 to 1.1 V against 1/R | 1 % | 0.102 % | fast, IOUT at 2.5 V | extracted |
-| gm_mc, every one of 30 mismatch samples | 1 % | 0.245 % | fast, IOUT at 2.5 V, sample 17 | extracted |
-| offset, 3 sigma of 30 samples (reported, not gating) | none | 226 nA | fast, IOUT at 0.8 V | extracted |
-| thd, 100 kHz, 500 mV peak about 0.6 V, IOUT at 1.6 V | -60 dBc | -64.1 dBc | slow | extracted |
-| thd_stretch | -70 dBc | -64.1 dBc, missed | slow | extracted |
-| noise at 10 kHz, VIN 0.6 V | 80 nV/rtHz | 75.5 nV/rtHz | tt | extracted (75.6 on the schematic) |
+| gm, slope over 0.1 to 1.1 V against 1/R | 1 % | 0.109 % | fast, IOUT at 2.5 V | extracted |
+| gm_mc, every one of 30 mismatch samples | 1 % | 0.270 % | fast, IOUT at 2.5 V, sample 10 | extracted |
+| offset, 3 sigma of 30 samples (reported, not gating) | none | 211 nA | fast, IOUT at 2.5 V | extracted |
+| thd, 100 kHz, 500 mV peak about 0.6 V, IOUT at 1.6 V | -60 dBc | -63.5 dBc | slow | extracted |
+| thd_stretch | -70 dBc | -63.5 dBc, missed | slow | extracted |
+| noise at 10 kHz, VIN 0.6 V | 80 nV/rtHz | 75.5 nV/rtHz | tt | extracted |
 | noise_stretch | 45 nV/rtHz | 75.5 nV/rtHz, missed | tt | extracted |
-| pm, main loop, Tian's method at the OTA output | 55 deg | 57.2 deg | fast, VIN 1.1 V, IOUT at 2.5 V | extracted |
-| buffer_pm, follower loop | 55 deg | 64.4 deg | fast, VIN 1.1 V, IOUT at 2.5 V | extracted |
+| pm, main loop, Tian's method at the OTA output | 55 deg | 57.0 deg | fast, VIN 1.1 V, IOUT at 2.5 V | extracted |
+| buffer_pm, follower loop | 55 deg | 62.5 deg | fast, VIN 1.1 V, IOUT at 2.5 V | extracted |
 | startup, bias cell after a supply ramp | 5 us | 1.04 us | slow_cold | extracted |
-| wake, to 1% after PD falls, VIN 1.0 V | 5 us | 2.88 us | slow_cold | extracted |
+| wake, to 1% after PD falls, VIN 1.0 V | 5 us | 2.51 us | slow_cold | extracted |
 | idd at VIN 0.6 V | 0.5 mA | 0.237 mA | tt | extracted |
-| ipd | 1 uA | 0.037 uA | fast | extracted |
-| model_thd, model against transistors | 3 dB | 1.29 dB | fast | model and extracted |
+| ipd | 1 uA | 0.027 uA | fast | extracted |
+| model_thd, model against transistors | 3 dB | 1.23 dB | tt | model and extracted |
 
 Our own aims for large signals are rows of the same configuration:
 
 | Row | Aim | Worst | Corner and condition | Source |
 |---|---|---|---|---|
-| wake_peak, IOUT peak over final after PD falls | 1.2 | 1.35, missed | slow_cold | extracted |
-| startup_iout, to 1% after a 1 us supply ramp | 5 us | 3.60 us | slow_cold | extracted |
-| startup_peak, after the same ramp | 1.2 | 2.29, missed | slow_cold | extracted |
-| below_reversal, 15 to 20 us after VIN steps to 0 V | 1 nA | 27.6 nA, missed | slow, IOUT at 2.5 V | extracted |
-| below_glitch, any instant of a step 0.1 to 0 to 0.1 V | 1 nA | 9.36 uA for about 20 ns, missed | slow_cold, IOUT at 2.5 V | extracted |
-| below_recovery, to 1% after VIN returns to 0.1 V | 5 us | 3.98 us | slow, IOUT at 0.8 V | extracted |
+| wake_peak, IOUT peak over final after PD falls | 1.2 | 1.26, missed | slow_cold | extracted |
+| startup_iout, to 1% after a 1 us supply ramp | 5 us | 3.28 us | slow_cold | extracted |
+| startup_peak, after the same ramp | 1.2 | 2.34, missed | slow_cold, VIN 0.1 V | extracted |
+| below_reversal, 15 to 20 us after VIN steps to 0 V | 1 nA | 0 nA | every corner, IOUT at 0.8 and 2.5 V | extracted |
+| below_glitch, any instant of a step 0.1 to 0 to 0.1 V | 1 nA | 0 nA | every corner, IOUT at 0.8 and 2.5 V | extracted |
+| below_peak, IOUT peak over final after VIN returns to 0.1 V | 1.2 | 1.39, missed | fast, IOUT at 0.8 V | extracted |
+| below_recovery, to 1% after VIN returns to 0.1 V | 5 us | 4.14 us | slow, IOUT at 0.8 V | extracted |
 
 ## Model against transistors
 
@@ -65,12 +66,12 @@ The Python model (the model notes give its equations) is built at each corner fr
 
 | Corner | THD, model | THD, transistors | Difference | Gain error, model | gm row, worst of three outputs | Noise at 10 kHz, model | Wake-up, model | wake row |
 |---|---|---|---|---|---|---|---|---|
-| tt | -69.4 dBc | -70.5 dBc | 1.10 dB | 0.024 % | 0.004 % | 75.6 nV/rtHz | 2.41 us | 2.20 us |
-| slow | -65.1 dBc | -64.1 dBc | 1.02 dB | 0.015 % | 0.032 % | 89.1 nV/rtHz | 2.86 us | 2.52 us |
-| slow_cold | -68.0 dBc | -68.7 dBc | 0.70 dB | 0.022 % | 0.003 % | 71.2 nV/rtHz | 2.40 us | 2.88 us |
-| fast | -68.8 dBc | -67.6 dBc | 1.29 dB | -0.021 % | 0.102 % | 82.3 nV/rtHz | 2.41 us | 1.77 us |
+| tt | -68.4 dBc | -69.6 dBc | 1.23 dB | 0.023 % | 0.009 % | 75.5 nV/rtHz | 2.41 us | 2.04 us |
+| slow | -64.5 dBc | -63.5 dBc | 0.99 dB | 0.010 % | 0.043 % | 89.0 nV/rtHz | 2.87 us | 2.34 us |
+| slow_cold | -67.3 dBc | -67.8 dBc | 0.48 dB | 0.021 % | 0.010 % | 71.1 nV/rtHz | 2.41 us | 2.51 us |
+| fast | -67.7 dBc | -67.3 dBc | 0.39 dB | -0.028 % | 0.109 % | 82.3 nV/rtHz | 2.41 us | 1.68 us |
 
-The noise row is held at tt alone (75.5 nV/rtHz from the noise bench). The model's gain error is static and takes the follower at its operating current, so it misses the follower copy's drain-voltage error at IOUT, which sets the gm row at fast with IOUT at 2.5 V. The model's wake-up adds the bias start-up, a slew of g at the OTA's full current and a one-pole settling at the loop's crossover. It ignores the follower's current limit and the pull-down during the slew, and lands within 0.7 us of the wake row.
+The noise row is held at tt alone (75.5 nV/rtHz from the noise bench). The model's gain error is static and takes the follower at its operating current, so it misses the follower copy's drain-voltage error at IOUT, which sets the gm row at fast with IOUT at 2.5 V. The model's wake-up adds the bias start-up, a slew of g at the OTA's full current and a one-pole settling at the loop's crossover. It ignores the follower's current limit and the pull-down during the slew, and lands within 0.8 us of the wake row.
 
 ## Curves
 
@@ -94,15 +95,15 @@ Every plot is drawn by `make plots` (artivo/plots.py) from the run folders that 
 
 - The drawn core is 739.86 um by 171.80 um, 127,110 um2 (vic_core.area_um2 from `signoff run signoff/vic_core.toml`). The bias cell is not drawn yet. Its wires to the core are estimated loads in the schematic.
 - Supply current is 0.237 mA at VIN 0.6 V and tt, including the 30 uA that IOUT sources, or 0.78 mW at 3.3 V (supply bench).
-- Power-down current is 0.037 uA at fast, 125 C (pd bench).
+- Power-down current is 0.027 uA at fast, 125 C (pd bench).
 
 ## Known limits
 
-- THD is met with 4.1 dB to spare at slow, but the stretch goal of -70 dBc is missed at slow, slow_cold and fast. In transients of the schematic at the four corners, with ammeters in a scratch copy of the cells, the harmonics come from the lag of the follower copy, which lets the loop's residual reach the output, and from the current drawn at x that the output does not see (capacitance, and at 125 C the pull-down's leakage less its copy).
-- THD is a 100 kHz figure. At tt, 500 mV peak, the extracted core gives -89 dBc at 20 kHz, -84 dBc at 50 kHz and -70.5 dBc at 100 kHz, but -29 dBc at 200 kHz and -10 dBc at 500 kHz. In a transient of the schematic at tt and 200 kHz (-30 dBc), the loop's residual current outgrows the follower's standing current of about 2 uA, the follower, which can only source, is cut off for 28% of each period, and x leaves VIN by up to 57 mV (records notes, `make records`).
+- THD is met with 3.5 dB to spare at slow, but the stretch goal of -70 dBc is missed at slow, slow_cold and fast. In transients of the schematic at the four corners, with ammeters in a scratch copy of the cells, the harmonics come from the lag of the follower copy, which lets the loop's residual reach the output, and from the current drawn at x that the output does not see (capacitance, and at 125 C the pull-down's leakage less its copy).
+- THD is a 100 kHz figure. At tt, 500 mV peak, the extracted core gives -88 dBc at 20 kHz, -81 dBc at 50 kHz and -69.6 dBc at 100 kHz, but -32 dBc at 200 kHz and -10 dBc at 500 kHz (records notes, `make records`). In a transient of the schematic at tt and 200 kHz (-32 dBc), the loop's residual current outgrows the follower's standing current of about 2 uA, the follower, which can only source, carries under 50 nA for 23% of each period, and x leaves VIN by up to 46 mV.
 - The noise stretch goal of 45 nV/rtHz is missed (75.5 nV/rtHz). MS, MO and the follower copies set it.
-- The untrimmed output offset is up to 226 nA at 3 sigma, mostly from the conveyor's input pair.
-- After PD falls, IOUT overshoots its final value by 20 to 35% before settling within 2.9 us. After a 1 us supply ramp it overshoots to 1.7 to 2.3 times its final value before settling within 3.6 us. Both miss our aim of 20%. The peak after the ramp comes while VDD passes about 2 V, before the bias is up, and is the ramp's displacement current through the drain junction of the output cascode to its n-well on VDD (a transient of the schematic at slow_cold with ammeters in a scratch copy of the cells: 12 uA at VIN 0.1 V, 3 V/us).
-- With VIN below its range (0 V), the output rests near zero, but at slow with IOUT at 2.5 V it still sinks 28 nA 15 to 20 us after the step, while the cascode gate recovers from the step at about 1 mV/us (the operating point at 0 V has no reversal, schematic). When VIN returns to 0.1 V the output reverses by up to 9.4 uA for about 20 ns at slow_cold. Both miss our aim of no reversal. The output recovers within 4 us.
+- The untrimmed output offset is up to 211 nA at 3 sigma, mostly from the conveyor's input pair.
+- After PD falls, IOUT overshoots its final value by 20 to 26% before settling within 2.6 us, which misses our aim of 20%. After a 1 us supply ramp it settles within 3.3 us, but at slow_cold and VIN 0.1 V a spike of about 10 ns near the ramp's end reaches 2.3 times the final value, when the bias comes up and the conveyor's follower overshoots x. The design notes record the attempts on both peaks.
+- With VIN below its range (0 V), the output rests at a small positive current, 0.1 to 0.7 uA on the schematic, which the conveyor's follower keeps flowing into x. The output does not reverse at 0 V or on the steps into and out of it, and recovers within 4.2 us. About 2 us after VIN's return, when the mirror takes the current back from the follower, IOUT spikes to 1.3 to 1.4 times its final value for about 30 ns, which misses our aim of 20%.
 - The model has no follower cut-off and no tracking error of x. It fails above about 150 kHz at full amplitude, where the loop's residual is large (records notes).
 - The bias cell is a schematic beside the drawn core.

@@ -52,7 +52,7 @@ The noise row is met at 75.6 nV/rtHz. The noise notes give the breakdown and eac
 
 The loop has two integrators, Cz on Z and the gate bus with Cg on g, and one zero from Rz near 0.24 MHz. The OTA's transconductance is about 9 uS at tt. The source resistors cap gm(MS) near 1/1.35 kOhm at high current, which narrows its spread over VIN and the corners. On the schematic before Cg (the loop bench through `signoff sim` at the four corners) the crossover lay between 0.66 and 1.73 MHz over VIN and the corners; Cg lowers it. The non-dominant poles are the follower loop at x (its crossover at 10.6 to 18.8 MHz in the same runs), the follower drain and Z-copy nodes, and the folding nodes of the OTA.
 
-Cg was added once the core was drawn. The extracted conveyor cost the main loop about 4 deg at fast, VIN 1.1 V (54.7 deg against 59.5 on the schematic). Raising Rz moved the crossover up with the zero and lost margin, and a third Cz would have grown the OTA cell. With 4.7 pF on g the extracted margin is 57.2 deg, for about 2 dB of THD at slow (-64.1 dBc).
+Cg was added once the core was drawn. The extracted conveyor cost the main loop about 4 deg at fast, VIN 1.1 V (54.7 deg against 59.5 on the schematic). Raising Rz moved the crossover up with the zero and lost margin, and a third Cz would have grown the OTA cell. With 4.7 pF on g the extracted margin is 57.0 deg, for about 2 dB of THD at slow (-63.5 dBc).
 
 The follower loop is a two-stage amplifier around the NMOS follower, compensated by a 0.94 pF Miller capacitor with a 31 kOhm nulling resistor.
 
@@ -66,20 +66,39 @@ A double integrator with a zero is only conditionally stable, and the follower c
 - An NMOS pull-down at x (xmx2), gated by the pair's first-stage output through a diode, conducts when x overshoots VIN. Its current is mirrored into Z with the sign of a follower current that has been cut off, so Z recovers as fast as x overshoots, and a second copy takes the same current out of IOUT, so the output stays at VIN/R during the overshoot. In normal operation it carries 2 nA at tt and 0.16 uA at fast, VIN 1.1 V (operating point of the schematic).
 - A clamp pulls g down once it rises above r1, the gate of a replica of MS at a small current, and a second one holds the cascode gate below r1. After PD, g and the cascode gate therefore drop from VDD as soon as the bias is up. The G clamp leaks up to about 2 uA into g at VIN 0.1 V and 125 C. Its floor is set where the clamp's current equals the OTA's pull-up, which leaves I(MS) at 2.2 to 5.8 uA by the reviewer's estimate on the kit's models, below the 10.5 uA that the pedestals give in range (review row C3).
 - The follower's current is limited to about 18 uA by its degenerated diode (a wake transient of the schematic at slow_cold). During a wake it saturates there until MS takes over.
+- Below the input range MS falls under its pedestal, and sd and od collapse to about 0.2 V. A small PMOS gated by sd (xmvu) then lifts the cascode gate to the xmcv clamp near r1, so MOC stays off with IOUT at 2.5 V and cannot carry current back from the output into the pedestal on od.
+- A clamp in the conveyor (xmlc, with its level device xmls and xmlr, a replica of the follower) holds the follower's gate o2 near its threshold. With VIN below x the amplifier would pull o2 down to about 0.2 V, and on VIN's return the follower would come back late and overshoot x. Below range the follower now keeps 0.1 to 0.7 uA flowing into x (schematic, four corners), which its copy adds to IOUT, so the output rests slightly positive at VIN 0 V.
+
+The output cascodes are 500 um wide. Their drain junctions sit in the n-well on VDD, and at 1000 um a 1 us supply ramp pushed about 12 uA into IOUT through them before the bias was up. At slow, VIN 1.1 V and IOUT 2.5 V, MOC keeps 32 mV and an MO unit 29 mV of saturation margin (operating point of the schematic).
 
 The results against our own aims (20% overshoot, no reversal, 5 us recovery), from the wake, ramp and below benches at the four corners, extracted:
 
 | Case | Recovery | Peak over final | Reversed output |
 |---|---|---|---|
-| PD release, VIN 1.0 V | 1.77 to 2.88 us | 1.20 to 1.35 | none |
-| 1 us supply ramp, VIN 0.1 and 1.0 V, IOUT 2.5 V | 2.44 to 3.60 us | 1.72 to 2.29 | none |
-| VIN 0.1 to 0 to 0.1 V, IOUT 0.8 and 2.5 V | 2.60 to 3.98 us | | 0 to 28 nA 15 to 20 us after the step to 0 V (slow); 0.18 to 9.4 uA for about 20 ns at the return edge (slow_cold worst) |
+| PD release, VIN 1.0 V | 1.68 to 2.51 us | 1.20 to 1.26 | none |
+| 1 us supply ramp, VIN 0.1 and 1.0 V, IOUT 2.5 V | 2.36 to 3.28 us | 1.38 to 2.34 | none |
+| VIN 0.1 to 0 to 0.1 V, IOUT 0.8 and 2.5 V | 2.80 to 4.14 us | 1.33 to 1.39 | none |
 
-The peaks and the reversal miss our aims and are on the pending list. The peak after a supply ramp is not the loop's. In a transient of the schematic at slow_cold with ammeters in a scratch copy of the cells, it comes at 0.68 us, while VDD passes 2 V and before the bias is up, and MOC carries all of it: the ramp's 3 V/us through the drain junction of the 1000 um cascode to its n-well on VDD gives about 12 uA, against 4.6 uA of final current at VIN 0.1 V. A smaller output cascode would cost headroom at IOUT 2.5 V, so no fix has been tried. In a transient of the below bench on the schematic at slow_cold, the pedestals exceed the floor at VIN 0 V, so sd and od fall to about 0.1 V and the output rests near zero. The steady reversal at 125 C is not the pull-down's copy, as an earlier reading of the same bench had it. With ammeters in a scratch copy of the cells (schematic, slow, IOUT 2.5 V), IOUT sinks 209 nA at VIN 0 V, xmx7 carries 6 pA of it, and MOC carries all the rest backwards: with od pulled to 0.31 V by its pedestal and the cascode gate vc at 2.0 V, IOUT at 2.5 V acts as MOC's source. The state is not steady. The operating point of the same circuit at VIN 0 V has vc at 2.27 V and IOUT at +3.6 nA. When sd and od fall by 2.4 V at the step, the cascodes' gate capacitance pulls vc down, and only the replica's floor current, some tens of nA, pulls it back, at about 1 mV/us, so vc is still 0.28 V low when the bench reads the output 15 to 20 us after the step. The extracted core gives 28 nA in the same case. The glitch at the return edge comes from the follower loop, which was cut off while x sat above VIN and overshoots to about 67 uA for 20 ns when it recovers (slow_cold, same scratch cells). Its diode then drops more than VDD less IOUT across the 50 kOhm source resistor, so the copy to IOUT is driven out of saturation and IOFS sinks about 20 uA for a few ns.
+The three peaks miss our aim of 1.2 and stay on the pending list. On VIN's return from below range the follower carries the output at once, through its copy, until g has slewed down and sd and od have charged back to their running level, about 2 us later. There MOC starts to conduct while the follower's copy still carries most of the current, and IOUT spikes for about 30 ns (a transient of the extracted core at slow_cold). The schematic gives 1.13 to 1.20 for the same peak. No fix has been tried for it yet. After PD the peak is the loop's own overshoot, as MS takes over from the saturated follower while g still slews. After a supply ramp the worst figure (slow_cold, VIN 0.1 V) is a spike of about 10 ns near the ramp's end, when the bias comes up and the follower overshoots x as it did on VIN's return from below range. The same spike is in the core as drawn before the changes above (10.5 uA in a 2 ns-step rerun of the ramp bench on that extraction, slow_cold), where the cascodes' displacement current had hidden it at the 10 ns step of the bench. At VIN 1.0 V the ramp ends in the same overshoot as a wake.
+
+Attempts on the peaks, each on the schematic in a scratch copy of the cells unless marked, with the wake and ramp benches at tt and slow_cold unless marked:
+
+| Change | wake_peak | startup_peak | Other rows | Taken |
+|---|---|---|---|---|
+| Clamps moved to the Cz node, pull-down current taken out of IOUT, floor on I(MS) (review row L2) | 1.20 to 1.35 (extracted, four corners), from peaks of 180 and 220 uA over about 50 uA in the first cut | | | yes |
+| Cascode n-wells tied to their sources | 1.37 (slow_cold) | 2.43 to 2.86 | below range IOUT sinks 6.4 uA through MOC's drain junction, forward biased into od | no |
+| Cascodes at 500 um | | 1.26, 1.25 from 2.13, 2.14 | gm at slow, IOUT 2.5 V: 0.043 from 0.032 % | yes |
+| Lower Cz clamp tightened (xmcl four times wider) | 1.33, 1.61 from 1.24, 1.24 | | | no |
+| Pull-down xmx2 twice as wide | 1.25, 1.24 | | | no |
+| Cg 9.6 pF | 1.20, 1.19 | | THD at slow -64.2 from -65.7 dBc | no |
+| Cg 12.2 pF | 1.19, 1.17 (1.15 to 1.19 at four corners) | 1.20, 1.18 | THD at slow -63.6 dBc; pm at fast, VIN 0.1 V, 57.7 from 60.7 deg | no |
+| Cg 15 pF, Rz 25% longer | 1.185, 1.175 | 1.19 (tt) | THD at slow -63.5 dBc; pm at fast, VIN 0.1 and 1.1 V, 62.1 deg or more | no |
+
+Larger capacitance on g meets both aims on the schematic, but it costs 2.2 dB of THD at slow, the main figure, where the extracted core has 3.5 dB of margin, and 6900 um2 of capacitor. Raising Rz with it restores the margin but gives part of the peak back. We keep Cg at 4.7 pF.
 
 ## Offset
 
-The untrimmed output offset is 3 sigma 192 nA at tt and at most 226 nA over the corners and output levels (offset row, 30 samples, extracted). Mismatch runs with only one group of devices drawn (20 samples at tt, VIN 0.1 to 1.1 V, IOUT 1.6 V, in a scratch deck) give a standard deviation of 61 nA for the conveyor's pair, loads and gain stage, 17 nA for the MS and MO units with their resistors, 14 nA for the pedestals and 12 nA for the follower copies, against 57 nA for everything. The conveyor's input offset, about 1.2 mV, is therefore the main source. Larger loads would take it down, but they cost the follower loop its margin (noise attempts, step 2), so we left it.
+The untrimmed output offset is 3 sigma 198 nA at tt and at most 211 nA over the corners and output levels (offset row, 30 samples, extracted). Mismatch runs with only one group of devices drawn (20 samples at tt, VIN 0.1 to 1.1 V, IOUT 1.6 V, in a scratch deck) give a standard deviation of 61 nA for the conveyor's pair, loads and gain stage, 17 nA for the MS and MO units with their resistors, 14 nA for the pedestals and 12 nA for the follower copies, against 57 nA for everything. The conveyor's input offset, about 1.2 mV, is therefore the main source. Larger loads would take it down, but they cost the follower loop its margin (noise attempts, step 2), so we left it.
 
 ## Power-down
 
@@ -87,4 +106,4 @@ PD high cuts every branch: the bias cell clamps its gates and pulls each IB pin 
 
 ## Verification outside CI
 
-`make crossings` runs every block bench and the macro's func, gm, loop, wake, startup and below benches at ss, -40 C and 125 C with bcs resistance, ff at 3.0 V and 125 C, and ff at -40 C, on the schematic, and writes build/crossings/table.md. The crossings notes record its last run.
+`make crossings` runs every block bench and the macro's func, gm, loop, wake, startup, ramp and below benches at ss, -40 C and 125 C with bcs resistance, ff at 3.0 V and 125 C, and ff at -40 C, on the schematic, and writes build/crossings/table.md. The crossings notes record its last run.

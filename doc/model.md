@@ -36,18 +36,18 @@ The model bench in `.ci/run` on a fresh clone (commit 329cc05, extracted core) g
 
 | Corner | Model THD | Transistors | Difference |
 |---|---|---|---|
-| tt | -69.4 dBc | -70.5 dBc | 1.10 dB |
-| slow | -65.1 dBc | -64.1 dBc | 1.02 dB |
-| slow_cold | -68.0 dBc | -68.7 dBc | 0.70 dB |
-| fast | -68.8 dBc | -67.6 dBc | 1.29 dB |
+| tt | -68.4 dBc | -69.6 dBc | 1.23 dB |
+| slow | -64.5 dBc | -63.5 dBc | 0.99 dB |
+| slow_cold | -67.3 dBc | -67.8 dBc | 0.48 dB |
+| fast | -67.7 dBc | -67.3 dBc | 0.39 dB |
 
-On the schematic (the bench run by hand with the schematic core, before the thd deck's step went to 10 ns) the differences were 0.26 dB at tt, 2.0 dB at slow, 0.04 dB at slow_cold and 0.97 dB at fast. The datasheet sets the model's gain error, noise and wake-up beside the transistor rows.
+On the schematic of an earlier circuit (the bench run by hand with the schematic core, before the thd deck's step went to 10 ns, and before the below-range repairs of the design notes) the differences were 0.26 dB at tt, 2.0 dB at slow, 0.04 dB at slow_cold and 0.97 dB at fast. The datasheet sets the model's gain error, noise and wake-up beside the transistor rows.
 
 The first version of the model had a linear Z network and missed the transistors by 3.5 dB at tt on the schematic, with its second harmonic 17 dB too high. A transient of the schematic at tt, with ammeters in a scratch copy of the cells, showed that Z carried four times the second harmonic that the follower's current gives through Rz and Cz. The lower window clamp leaks about 0.2 uA at zref and grows exponentially below it, and zz swings by about 0.14 V at 100 kHz, so the clamp takes part in every cycle. It supplies most of the gate's second-harmonic current, which the follower would otherwise carry. With the clamp's static curve in the loop the second harmonic agrees.
 
 ## The planted mirror fault
 
-The circuit fault tests/faults/mirror_unit_on_wrong_side.patch moves one MO unit to the MS side in the schematic and in the layout script alike, so the copy is 7 units against 9. The gm row catches it in CI. The model bench run by hand on a patched copy (`signoff sim signoff/vic.toml model --corner tt`, extracted core) reads a gain error of -21.5% against 0.024% without the fault, where the gm bench on the same copy reads 22.2%. THD falls to -40.7 dBc in the model and -44.1 dBc in the transistors.
+The circuit fault tests/faults/mirror_unit_on_wrong_side.patch moves one MO unit to the MS side in the schematic and in the layout script alike, so the copy is 7 units against 9. The gm row catches it in CI. The model bench run by hand on a patched copy (`signoff sim signoff/vic.toml model --corner tt`, extracted core) reads a gain error of -21.5% against 0.023% without the fault, where the gm bench on the same copy reads 22.2%. THD falls to -41.3 dBc in the model and -44.6 dBc in the transistors.
 
 ## Limits
 

@@ -32,6 +32,7 @@ From the bottom, the cell holds the VSS rail, the Miller capacitor xcc at the le
 - xmpd, xmpc and xmpo are split into single-finger islands of 5 µm by 2 µm in the common-centroid order A B C C B A (A the diode xmpd, B the copy to Z, C the copy to IOFS), all in one orientation, with a dummy island on VDD at each end. One poly bar gates all six from nd. Their resistors xrdd, xrdc and xrdo lie side by side at a 1.56 µm pitch between two dummies with both heads on VDD, all 98 µm long with no bend. The three have their source heads at the left end, next to the copies, and their VDD heads at the right end.
 - xcc is a cap_cmim of 25 µm by 25 µm, the size in the schematic. Both plates reach Metal2 through a Via2 to Via4 stack on the right of the capacitor, the top plate through a TopMetal1 tab and a Metal5 island. No wire runs under the capacitor.
 - The other devices (the bias and mirror PMOS, the cascodes, the pull-down group xmx2 to xmx7, Iref, the Z mirror and the power-down switches) are single PCells in rows, with no matching arrangement.
+- The floor on o2 (xmlc, xmls and xmlr) stands at the right end of the follower row, past the loads, with xmlp at the right end of the first PMOS row. o2 continues to the clamp along its track in channel D, the clamp's drain takes VDD from the lower well tie on Metal2, and fl climbs on Metal2 between the nxa and IOFS drops to xmlp.
 - Substrate ties are 1 µm ptap1 strips under the VSS rail, below the NMOS bias row and above the follower row. `python3 -m artivo.rules build/gds/vic_ccii.gds` reports the farthest N+ area 9.9 µm from a tie (LU.b) and no wide-metal spacing violation. The n-well has an ntap1 strip 1 µm wide along its bottom and its top edge, and reaches 0.78 µm beyond each, because NW.e1 asks 0.62 µm around a tie under thick oxide. One ThickGateOx rectangle covers the n-well and one covers the NMOS rows.
 
 Two facts of LVS shaped the arrays. A MOS dummy is dropped only when its gate, source and drain are one net, so every dummy here has all three on one net. LVS compares the total w and l of parallel devices but not ng, so a device split into islands matches its schematic line.
@@ -67,18 +68,19 @@ We checked once that the figure does not depend on the solver: with reltol = 1e-
 
 ## Results
 
-The extracted figures come from `signoff run signoff/vic_ccii.toml`, which ended in SIGNOFF PASS with DRC, LVS (45 devices and 10 ports) and extraction clean. The schematic figures come from `signoff sim signoff/vic_ccii.toml ccii --corner CORNER --schematic`.
+The extracted figures come from `signoff run signoff/vic_ccii.toml`, which ended in SIGNOFF PASS with DRC, LVS (49 devices and 10 ports) and extraction clean. The schematic figures come from `signoff sim signoff/vic_ccii.toml ccii --corner CORNER --schematic`.
 
 | Corner | Tracking extracted (µV) | Tracking schematic (µV) | Copy error extracted (%) | Copy error schematic (%) |
 |---|---|---|---|---|
-| tt (3.3 V, 27 °C) | 1.903 | 1.903 | 0.070 | 0.070 |
-| slow (ss, wcs, 3.0 V, 125 °C) | 2.813 | 2.819 | 0.134 | 0.134 |
-| slow_cold (ss, wcs, 3.0 V, −40 °C) | 1.317 | 1.317 | 0.095 | 0.095 |
-| fast (ff, bcs, 3.6 V, 125 °C) | 3.854 | 3.862 | 0.210 | 0.210 |
+| tt (3.3 V, 27 °C) | 2.537 | 2.537 | 0.070 | 0.070 |
+| slow (ss, wcs, 3.0 V, 125 °C) | 4.144 | 4.150 | 0.134 | 0.134 |
+| slow_cold (ss, wcs, 3.0 V, −40 °C) | 1.439 | 1.439 | 0.095 | 0.095 |
+| fast (ff, bcs, 3.6 V, 125 °C) | 5.819 | 5.828 | 0.210 | 0.210 |
 
 - Both figures are DC, so the wiring capacitance does not enter them. The small differences at 125 °C are most likely junction leakage, because the extracted netlist takes the junction areas from the drawing.
-- The extraction holds 471.8 fF of wiring. Summed over the Cw elements of build/signoff/vic_ccii/netlists/vic_ccii.spice, the nodes that the schematic once carried as estimated loads now hold o1 34.3 fF (5 fF estimated), o2 16.9 fF (10 fF), nd 33.4 fF (10 fF), ts 31.7 fF (5 fF), nq 32.9 fF (5 fF) and pb 35.1 fF (10 fF). o1b holds 30.7 fF. The parallel lines across the pair couple o1 to o1b by 9.7 fF and Y to XS by 9.6 fF, and o1 to o2 is 1.5 fF.
+- The table is of the cell with the floor on o2. Before it the tracking figures were 1.903, 2.813, 1.317 and 3.854 µV extracted; the floor is the only change to the cell since, so it accounts for the rise, which stays under 6% of the row's limit.
+- The extraction holds 489.3 fF of wiring. Summed over the Cw elements of build/signoff/vic_ccii/netlists/vic_ccii.spice, the nodes that the schematic once carried as estimated loads now hold o1 34.3 fF (5 fF estimated), o2 23.8 fF (10 fF), nd 33.4 fF (10 fF), ts 31.7 fF (5 fF), nq 32.9 fF (5 fF) and pb 37.5 fF (10 fF). o1b holds 30.7 fF. The parallel lines across the pair couple o1 to o1b by 9.7 fF and Y to XS by 9.6 fF, and o1 to o2 is 1.5 fF.
 
 ## Not run
 
-We ran no mismatch samples, no noise and no AC or transient bench on this cell. The macro's rows, among them buffer_pm and noise, have not been run with this layout, so the extracted capacitance above is not yet in any row of signoff/vic.toml. No antenna or density rules were run, and wire resistance was not extracted. LVS does not compare resistor bodies, so the lengths of the 98 µm and 60 µm resistors rest on the PCell parameters in the script.
+We ran no mismatch samples, no noise and no AC or transient bench on this cell alone. The macro's rows reach its extracted capacitance through the extracted core in signoff/vic.toml. No antenna or density rules were run, and wire resistance was not extracted. LVS does not compare resistor bodies, so the lengths of the 98 µm and 60 µm resistors rest on the PCell parameters in the script.

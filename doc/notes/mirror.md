@@ -17,9 +17,9 @@ From the top edge down the cell holds the VDD rail, the MS and MO array between 
 
 ### Cascodes, bias and small devices
 
-- MSC and MOC (w = 1000 µm, l = 1 µm, ng = 100) stand side by side under the array in the same orientation. The XD and OUT tracks both run over both cascodes, and so do the sd and od lines over their source straps, so the two differ only in where their vias sit. Their gate bars drop to the vc track.
+- MSC and MOC (w = 500 µm, l = 1 µm, ng = 50) stand side by side under the array in the same orientation. The XD and OUT tracks both run over both cascodes, and so do the sd and od lines over their source straps, so the two differ only in where their vias sit. Their gate bars drop to the vc track.
 - xrp1 and xrp2 form one staggered pair in the bias band with their source heads together, and xmp1 and xmp2 sit on either side of those heads. xrd0 and xrr form a second pair above xmd0 and xmr in the same way.
-- The other PMOS sit in the same row. Every gate, source and drain that is not on VDD drops on Metal1 into a channel of fourteen Metal2 tracks, one for each net. Ntap strips run over the cascodes and the PMOS row, and one NWell and one ThickGateOx rectangle cover them all.
+- The other PMOS sit in the same row, xmvu (gate on sd) last at the right end. Every gate, source and drain that is not on VDD drops on Metal1 into a channel of fourteen Metal2 tracks, one for each net. Ntap strips run over the cascodes and the PMOS row, and one NWell and one ThickGateOx rectangle cover them all.
 - The NMOS row sits under the channel. Sources on VSS run down to a ptap strip under the row, and LU.b is met with at most 5.25 µm to a tie.
 
 ### Pedestal sinks
@@ -43,35 +43,35 @@ Every signal pin is a Metal2 box 1.2 µm wide and 1.0 to 1.6 µm high, with no o
 
 ## Bench
 
-benches/blocks/mirror.sp drives G from a DC source through 1 kΩ and sweeps it from 0.4 to 1.2 V below VDD in 5 mV steps. XD is held at 0.6 V and OUT at 2.5 V, each through 100 Ω, with 5 pF on OUT. IB takes 4 µA from an ideal source, PD is low and PDB high. The figure is the worst |I(OUT)/I(XD) − 1| over the points where I(XD) lies between 8 and 70 µA. A sweep that misses either end of that range, or has fewer than 20 points in it, prints 100%. The row ratio in signoff/vic_mirror.toml limits it to 0.25%, a quarter of the gm row's 1%, because mismatch already takes about half of that budget (0.479% for gm_mc in the README).
+benches/blocks/mirror.sp drives G from a DC source through 1 kΩ and sweeps it from 0.4 to 1.2 V below VDD in 5 mV steps. XD is held at 0.6 V and OUT at 2.5 V, each through 100 Ω, with 5 pF on OUT. IB takes 4 µA from an ideal source, PD is low and PDB high. The figure is the worst |I(OUT)/I(XD) − 1| over the points where I(XD) lies between 8 and 70 µA. A sweep that misses either end of that range, or has fewer than 20 points in it, prints 100%. The row ratio in signoff/vic_mirror.toml limits it to 0.25%, a quarter of the gm row's 1%, because mismatch takes part of that budget (gm_mc is 0.270% in the README).
 
 ## Results
 
-The extracted figures come from `signoff run signoff/vic_mirror.toml`, which ended in SIGNOFF PASS with DRC, LVS (72 devices and 8 ports) and extraction clean. The schematic figures come from `signoff sim signoff/vic_mirror.toml mirror --corner CORNER --schematic`.
+The extracted figures come from `signoff run signoff/vic_mirror.toml`, which ended in SIGNOFF PASS with DRC, LVS (73 devices and 8 ports) and extraction clean. The schematic figures come from `signoff sim signoff/vic_mirror.toml mirror --corner CORNER --schematic`.
 
 | Corner | Ratio error, extracted (%) | Ratio error, schematic (%) | Points in range |
 |---|---|---|---|
-| tt (3.3 V, 27 °C) | 0.0061 | 0.0061 | 52 |
-| slow (ss, 3.0 V, 125 °C, wcs) | 0.0461 | 0.0461 | 63 |
-| slow_cold (ss, 3.0 V, −40 °C, wcs) | 0.0055 | 0.0055 | 50 |
-| fast (ff, 3.6 V, 125 °C, bcs) | 0.0616 | 0.0836 | 55 |
+| tt (3.3 V, 27 °C) | 0.0103 | 0.0103 | 52 |
+| slow (ss, 3.0 V, 125 °C, wcs) | 0.0344 | 0.0344 | 63 |
+| slow_cold (ss, 3.0 V, −40 °C, wcs) | 0.0138 | 0.0138 | 50 |
+| fast (ff, 3.6 V, 125 °C, bcs) | 0.0394 | 0.0504 | 56 |
 
-- The error is largest at the 8 µA end and comes from I(OUT) running a few nA short of I(XD). In scratch copies of the extracted runs the shortfall was 5.2 nA at 7.8 µA and 8.0 nA at 70 µA at fast, and 3.8 nA and 13.2 nA at slow.
+- The table is of the cell with 500 µm cascodes and xmvu. With the former 1000 µm cascodes the extracted figures were 0.0061, 0.0461, 0.0055 and 0.0616%, and the error was largest at the 8 µA end, where I(OUT) ran a few nA short of I(XD) (scratch copies of the extracted runs: 5.2 nA at 7.8 µA and 8.0 nA at 70 µA at fast, 3.8 nA and 13.2 nA at slow).
 - At fast the extracted figure is lower than the schematic's. The extraction splits every device into single-finger devices with their own junction areas and perimeters, and we did not trace which of these moves the offset.
-- The extraction adds 3.37 pF of wiring capacitance, of which 0.87 pF lies on the 31 floating resistor bodies. The nets of interest carry the loads below, and all of them are well above the estimates that the schematic used to carry.
+- The extraction adds 3.08 pF of wiring capacitance (vic_mirror.wiring_fF). The nets of interest carry the loads below, and all of them are well above the estimates that the schematic used to carry.
 
 | Net | Extracted (pF) | Former estimate (pF) |
 |---|---|---|
 | G | 0.88 | 0.040 |
-| vc | 0.49 | 0.015 |
-| sd | 0.42 | 0.030 |
-| od | 0.40 | 0.030 |
-| XD | 0.11 | 0.020 |
-| OUT | 0.12 | 0.030 |
+| vc | 0.29 | 0.015 |
+| sd | 0.36 | 0.030 |
+| od | 0.33 | 0.030 |
+| XD | 0.07 | 0.020 |
+| OUT | 0.07 | 0.030 |
 
-- Of the 0.88 pF on G, 0.57 pF goes to VDD. About 0.45 pF of that matches the gate area of MS, MO, xmr and xmd0 (5110 µm²) at the 87 aF/µm² that the extraction uses for poly over the well. The kit's Magic alias for poly includes the transistor types, so the gate area appears to be counted once more on top of the model's own gate capacitance. The same holds for 0.18 pF of the vc load. G also couples 0.09 pF to sd and 0.07 pF to od, where the drain tracks cross the gate fingers.
+- Of the 0.88 pF on G, 0.57 pF goes to VDD. About 0.45 pF of that matches the gate area of MS, MO, xmr and xmd0 (5110 µm²) at the 87 aF/µm² that the extraction uses for poly over the well. The kit's Magic alias for poly includes the transistor types, so the gate area appears to be counted once more on top of the model's own gate capacitance. G also couples 0.09 pF to sd and 0.07 pF to od, where the drain tracks cross the gate fingers.
 - python3 -m artivo.rules build/gds/vic_mirror.gds reports rules PASS, with N+Activ at most 5.25 µm from a substrate tie and no wide-metal spacing violation.
 
 ## Not run
 
-We ran no mismatch, noise, transient, AC or power-down bench on the drawn cell, and no crossings. No antenna or density rules were run, and no wire resistance was extracted. The macro's configuration, signoff/vic.toml, simulates vic_core from its schematic, which includes this cell's schematic, so no macro row includes the extracted loads above. The cell has not been placed in the core, so the routing to its pins is in no figure.
+We ran no mismatch, noise, transient, AC or power-down bench on the drawn cell alone. No antenna or density rules were run, and no wire resistance was extracted. The cell's loads and its routing in the core reach the macro's rows through the extracted core in signoff/vic.toml.

@@ -50,4 +50,4 @@ The extracted figures come from `signoff run signoff/vic_rconv.toml`, which ende
 
 ## Not run
 
-We ran no mismatch, noise, self-heating (the model's sw_et is 0) or crossing corners on this cell, and no antenna or density rules. Wire resistance was not extracted. By the Metal1 sheet resistance of SG13G2 Process Specification, Section 2.13, each strap adds about 1 Ω, so the seven straps add about 0.04% to R, which is an estimate and not a run. The cell has not yet been placed in the core, so the routing to TOP and BOT is not in any figure.
+We ran no mismatch, noise, self-heating (the model's sw_et is 0) or crossing corners on this cell, and no antenna or density rules. Wire resistance was not extracted. By the Metal1 sheet resistance of SG13G2 Process Specification, Section 2.13, each strap adds about 1 Ω, so the seven straps add about 0.04% to R, which is an estimate and not a run. The routing to TOP and BOT in the core reaches the macro's rows through the extracted core in signoff/vic.toml.
