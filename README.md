@@ -75,7 +75,7 @@ Draw the datasheet figures in doc/ from the last `signoff run` in build/signoff/
 
 `python3 -m artivo.plots FOLDER...` reads the --out folders of `signoff sim` runs in its place, and looks up every bench in every folder given.
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every GDS (`make layout`), runs the rule checks (`make rules`), then `signoff run` on every configuration in signoff/ side by side (`make -j 6 signoff`), and prints signoff/pending. It took 19 minutes on this machine. `make blocks` and `make crossings` run the block benches outside CI.
+CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every GDS (`make layout`), runs the rule checks (`make rules`), then `signoff run` on every configuration in signoff/ side by side (`make -j 6 signoff`), and prints signoff/pending. It took 15 minutes on this machine. `make blocks` and `make crossings` run the block benches outside CI.
 
 ## Layout of the repository
 

@@ -27,7 +27,7 @@ Artivo is a voltage-to-current converter macro for the current-monitor output of
 
 Unless a row says otherwise, each figure is the worst over the corners of `signoff run signoff/vic.toml` in CI: tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C, wcs passives), slow_cold (ss, 3.0 V, -40 C, wcs) and fast (ff, 3.6 V, 125 C, bcs). The core (vic_ccii, vic_ota, vic_rconv, vic_mirror and Cg) is drawn and simulated as extracted, and vic_bias is simulated as a schematic beside it. signoff's own table labels these runs "on the schematic" because one of the two cells is.
 
-The runs are those of `.ci/run` on commit 329cc05 (build/signoff/vic/spec/values.csv of a fresh clone). Source gives what was simulated: "extracted" is the drawn core with vic_bias as a schematic, "model" the Python model.
+The runs are those of `.ci/run` on commit ba5a937 (build/signoff/vic/spec/values.csv of a fresh clone). Source gives what was simulated: "extracted" is the drawn core with vic_bias as a schematic, "model" the Python model.
 
 | Row | Limit | Worst | Corner and condition | Source |
 |---|---|---|---|---|

@@ -32,7 +32,7 @@ The noise of g and of the OTA reaches MS and MO alike and cancels in the output,
 
 ## Agreement
 
-The model bench in `.ci/run` on a fresh clone (commit 329cc05, extracted core) gave:
+The model bench in `.ci/run` on a fresh clone (commit ba5a937, extracted core) gave:
 
 | Corner | Model THD | Transistors | Difference |
 |---|---|---|---|
