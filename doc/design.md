@@ -60,7 +60,7 @@ At the bottom of the THD swing the pedestals keep I(MS) at 10 uA or more. Withou
 
 ## Large signals
 
-A double integrator with a zero is only conditionally stable, and the follower can only source current. Four additions keep large steps, start-up, wake-up and inputs below range in hand.
+A double integrator with a zero is only conditionally stable, and the follower can only source current. Six additions keep large steps, start-up, wake-up and inputs below range in hand.
 
 - A window clamp holds zz, the Cz node behind Rz, between about 0.1 V below and 0.27 V above the OTA's reference, so Cz cannot wind up while g slews. The OTA's input itself is left free, so the OTA slews g down at its full 16 uA tail. Rising, g moves with at most about 6 uA, because Z can only rise by Rz times the current into it, so a recovery after MS overshoots rests on the pull-down below.
 - An NMOS pull-down at x (xmx2), gated by the pair's first-stage output through a diode, conducts when x overshoots VIN. Its current is mirrored into Z with the sign of a follower current that has been cut off, so Z recovers as fast as x overshoots, and a second copy takes the same current out of IOUT, so the output stays at VIN/R during the overshoot. In normal operation it carries 2 nA at tt and 0.16 uA at fast, VIN 1.1 V (operating point of the schematic).
@@ -79,7 +79,13 @@ The results against our own aims (20% overshoot, no reversal, 5 us recovery), fr
 | 1 us supply ramp, VIN 0.1 and 1.0 V, IOUT 2.5 V | 2.36 to 3.28 us | 1.38 to 2.34 | none |
 | VIN 0.1 to 0 to 0.1 V, IOUT 0.8 and 2.5 V | 2.80 to 4.14 us | 1.33 to 1.39 | none |
 
-The three peaks miss our aim of 1.2 and stay on the pending list. On VIN's return from below range the follower carries the output at once, through its copy, until g has slewed down and sd and od have charged back to their running level, about 2 us later. There MOC starts to conduct while the follower's copy still carries most of the current, and IOUT spikes for about 30 ns (a transient of the extracted core at slow_cold). The schematic gives 1.13 to 1.20 for the same peak. One attempt has been made. A higher floor on I(MS), with the floor replica's current raised 24 times so that MS stays above its pedestal below range, brought the peak to 1.05 at tt and 1.02 at slow but left 1.37 at slow_cold (raised 16 times: 1.26 to 1.34). The floor clamp's leakage into g at the bottom of the THD swing then cost the thd row, with -50.9 dBc at slow (-56.1 dBc at 16 times; schematic, IOUT 2.5 V for the peaks). After PD the peak is the loop's own overshoot, as MS takes over from the saturated follower while g still slews. After a supply ramp the worst figure (slow_cold, VIN 0.1 V) is a spike of about 10 ns near the ramp's end, when the bias comes up and the follower overshoots x as it did on VIN's return from below range. The same spike is in the core as drawn before the changes above (10.5 uA in a 2 ns-step rerun of the ramp bench on that extraction, slow_cold), where the cascodes' displacement current had hidden it at the 10 ns step of the bench. At VIN 1.0 V the ramp ends in the same overshoot as a wake.
+The three peaks miss our aim of 1.2 and stay on the pending list. After PD the peak is the loop's own overshoot, as MS takes over from the saturated follower while g still slews. After a supply ramp the worst figure (slow_cold, VIN 0.1 V) is a spike of about 10 ns near the ramp's end, when the bias comes up and the follower overshoots x as it did on VIN's return from below range. The same spike is in the core as drawn before the changes above (10.5 uA in a 2 ns-step rerun of the ramp bench on that extraction, slow_cold), where the cascodes' displacement current had hidden it at the 10 ns step of the bench. At VIN 1.0 V the ramp ends in the same overshoot as a wake.
+
+On VIN's return from below range the follower carries the output at once, through its copy, until g has slewed down and sd and od have charged back to their running level, about 2 us later. There MOC starts to conduct while the follower's copy still carries most of the current, and IOUT spikes for about 30 ns (a transient of the extracted core at slow_cold). The schematic gives 1.13 to 1.20 for the same peak. Three attempts, none taken:
+
+- A higher floor on I(MS), with the floor replica's current raised 24 times so that MS stays above its pedestal below range, brought the peak to 1.05 at tt and 1.02 at slow but left 1.37 at slow_cold (raised 16 times: 1.26 to 1.34). The floor clamp's leakage into g at the bottom of the THD swing then cost the thd row, with -50.9 dBc at slow (-56.1 dBc at 16 times; schematic, IOUT 2.5 V for the peaks).
+- Diode-connected PMOS keepers from VDD on sd and od (w = 4 um, l = 2 um) hold both nodes near 1.9 V below range at slow, so they recharge faster on the return. In the extracted core with the two devices added to its netlist, the peak was 1.17 to 1.29 (tt and slow_cold worst) and the recovery 2.4 to 3.0 us, at one output level a corner.
+- The same keepers 16 um wide gave 1.12 to 1.31 in the same runs, and THD at slow fell from -65.7 to -65.2 dBc (schematic). The spike at the hand-over remains in both, because g still slews down while the mirror is cut off and the follower's copy lags when MOC starts to conduct.
 
 Attempts on the peaks, each on the schematic in a scratch copy of the cells unless marked, with the wake and ramp benches at tt and slow_cold unless marked:
 
