@@ -99,11 +99,11 @@ Every plot is drawn by `make plots` (artivo/plots.py) from the run folders that 
 
 ## Known limits
 
-- THD is met with 3.5 dB to spare at slow, but the stretch goal of -70 dBc is missed at slow, slow_cold and fast. In transients of the schematic at the four corners, with ammeters in a scratch copy of the cells, the harmonics come from the lag of the follower copy, which lets the loop's residual reach the output, and from the current drawn at x that the output does not see (capacitance, and at 125 C the pull-down's leakage less its copy).
+- THD is met with 3.5 dB to spare at slow, but the stretch goal of -70 dBc is missed at every corner (-69.6 dBc at tt). In transients of the schematic at the four corners, with ammeters in a scratch copy of the cells, the harmonics come from the lag of the follower copy, which lets the loop's residual reach the output, and from the current drawn at x that the output does not see (capacitance, and at 125 C the pull-down's leakage less its copy).
 - THD is a 100 kHz figure. At tt, 500 mV peak, the extracted core gives -88 dBc at 20 kHz, -81 dBc at 50 kHz and -69.6 dBc at 100 kHz, but -32 dBc at 200 kHz and -10 dBc at 500 kHz (records notes, `make records`). In a transient of the schematic at tt and 200 kHz (-32 dBc), the loop's residual current outgrows the follower's standing current of about 2 uA, the follower, which can only source, carries under 50 nA for 23% of each period, and x leaves VIN by up to 46 mV.
 - The noise stretch goal of 45 nV/rtHz is missed (75.5 nV/rtHz). MS, MO and the follower copies set it.
 - The untrimmed output offset is up to 211 nA at 3 sigma, mostly from the conveyor's input pair.
-- After PD falls, IOUT overshoots its final value by 20 to 26% before settling within 2.6 us, which misses our aim of 20%. After a 1 us supply ramp it settles within 3.3 us, but at slow_cold and VIN 0.1 V a spike of about 10 ns near the ramp's end reaches 2.3 times the final value, when the bias comes up and the conveyor's follower overshoots x. The design notes record the attempts on both peaks.
+- After PD falls, IOUT overshoots its final value by up to 26% before settling within 2.6 us, which misses our aim of 20%. After a 1 us supply ramp it settles within 3.3 us, but at slow_cold and VIN 0.1 V a spike of about 10 ns near the ramp's end reaches 2.3 times the final value, when the bias comes up and the conveyor's follower overshoots x. The design notes record the attempts on both peaks.
 - With VIN below its range (0 V), the output rests at a small positive current, 0.1 to 0.7 uA on the schematic, which the conveyor's follower keeps flowing into x. The output does not reverse at 0 V or on the steps into and out of it, and recovers within 4.2 us. About 2 us after VIN's return, when the mirror takes the current back from the follower, IOUT spikes to 1.3 to 1.4 times its final value for about 30 ns, which misses our aim of 20%.
 - The model has no follower cut-off and no tracking error of x. It fails above about 150 kHz at full amplitude, where the loop's residual is large (records notes).
 - The bias cell is a schematic beside the drawn core.
