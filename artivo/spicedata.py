@@ -93,17 +93,10 @@ def nodeset_from_wrdata(path):
     if len(lines) != 2 or len(lines[0]) != len(lines[1]) or len(lines[0]) % 2:
         raise MeasurementError(f"{path}: expected one header and one row of paired columns")
 
-    settings = []
-    for name, field in zip(lines[0][1::2], lines[1][1::2]):
-        if "#" in name or name.startswith(("i(", "@")):
-            continue
-        try:
-            value = float(field)
-        except ValueError:
-            raise MeasurementError(f"{path}: '{field}' of node {name} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: node {name} is {field}")
-        settings.append(f"v({name})={value:.9g}")
+    kept = [(name, field) for name, field in zip(lines[0][1::2], lines[1][1::2])
+            if "#" not in name and not name.startswith(("i(", "@"))]
+    values = numbers(path, [(2, [field for _, field in kept])], len(kept), "expected")[0] if kept else []
+    settings = [f"v({name})={value:.9g}" for (name, _), value in zip(kept, values)]
     if not settings:
         raise MeasurementError(f"{path}: holds no node voltage")
     return ".nodeset " + "\n+ ".join(settings)

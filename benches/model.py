@@ -206,14 +206,26 @@ wrdata bias.txt v(ib_ccii) v(ib_ota) v(ib_mir)
 
 
 # TRANSISTOR THD
+SIGNAL_LINE = "vin vinsrc 0 dc 0.6 sin(0.6 0.5 100k)"
+STEP_LINE = "tran 10n 120u 0 10n"
+
+
+def thd_deck(header, netlist, frequency=F0):
+    """The thd bench's own deck on the given netlists, with its signal and time scaled to
+    the frequency: 4 periods to settle and 8 analysed, 1000 steps a period."""
+    text = (ROOT / "benches" / "thd.sp").read_text()
+    if text.count(SIGNAL_LINE) != 1 or text.count(STEP_LINE) != 1:
+        raise MeasurementError("benches/thd.sp no longer holds the signal and tran lines that this bench scales")
+    period = 1 / frequency
+    text = text.replace(SIGNAL_LINE, f"vin vinsrc 0 dc 0.6 sin(0.6 0.5 {frequency:g})")
+    text = text.replace(STEP_LINE, f"tran {period / 1000:g} {12 * period:g} 0 {period / 1000:g}")
+    body = "\n".join(line for line in text.splitlines()[1:] if not line.startswith(".include"))
+    return (f"* thd bench at {frequency:g} Hz\n.include {header}\n.include {netlist}\n"
+            f".include {ROOT / 'cells' / 'vic.spice'}\n{body}\n")
+
+
 def transistor_thd(folder):
-    """The thd bench's own deck on this command's netlists."""
-    circuit = (ROOT / "benches" / "thd.sp").read_text()
-    body = "\n".join(line for line in circuit.splitlines()[1:]
-                     if not line.startswith(".include") and line.strip() != ".end")
-    run_deck(folder, "transistor_thd", f"* model bench, transistor THD\n.include {os.environ['SIGNOFF_HEADER']}\n"
-                                       f".include {os.environ['SIGNOFF_NETLIST']}\n"
-                                       f".include {ROOT / 'cells' / 'vic.spice'}\n{body}\n.end\n")
+    run_deck(folder, "transistor_thd", thd_deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
     time, data = read_wrdata(folder / "thd.txt", ["iout"])
     return thd_measure.thd(time, data["iout"], F0, 8)
 

@@ -10,6 +10,7 @@ from artivo import MeasurementError
 from artivo import thd as thd_measure
 from artivo.model import Converter, ModelError
 from artivo.spicedata import read_wrdata, run_deck
+from model import thd_deck  # the model bench, beside this script
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "records"
@@ -22,24 +23,6 @@ TRANSISTOR_FREQUENCIES = (20e3, 50e3, 200e3, 500e3)
 AMPLITUDES = np.linspace(0.05, 0.5, 10)
 VIN_STATIC = np.linspace(0.1, 1.1, 101)
 NOISE_FREQUENCIES = np.logspace(2, 7, 51)
-
-SIGNAL_LINE = "vin vinsrc 0 dc 0.6 sin(0.6 0.5 100k)"
-STEP_LINE = "tran 10n 120u 0 10n"
-
-
-def thd_deck(folder, frequency):
-    """The thd bench's deck on the model run's netlists, with its signal and time scaled to
-    another frequency: 4 periods to settle and 8 analysed, 1000 steps a period."""
-    text = (ROOT / "benches" / "thd.sp").read_text()
-    if text.count(SIGNAL_LINE) != 1 or text.count(STEP_LINE) != 1:
-        raise MeasurementError("benches/thd.sp no longer holds the signal and tran lines that the records scale")
-    period = 1 / frequency
-    text = text.replace(SIGNAL_LINE, f"vin vinsrc 0 dc 0.6 sin(0.6 0.5 {frequency:g})")
-    text = text.replace(STEP_LINE, f"tran {period / 1000:g} {12 * period:g} 0 {period / 1000:g}")
-    body = "\n".join(line for line in text.splitlines()[1:] if not line.startswith(".include"))
-    return (f"* records: THD at {frequency:g} Hz\n.include {folder / 'header.spice'}\n"
-            f".include {folder / 'cells.spice'}\n.include {ROOT / 'cells' / 'vic.spice'}\n{body}\n")
-
 
 def model_thd(converter, **signal):
     """The model's THD, or the reason it has none at this signal."""
@@ -69,7 +52,7 @@ def transistor_thd(folder, frequency):
     run = OUT / f"thd_{frequency:g}"
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(spice_init(folder))
-    run_deck(run, "thd", thd_deck(folder, frequency))
+    run_deck(run, "thd", thd_deck(folder / "header.spice", folder / "cells.spice", frequency))
     time, data = read_wrdata(run / "thd.txt", ["iout"])
     return thd_measure.thd(time, data["iout"], frequency, 8).thd_dbc
 
