@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had only the specification and the plan, and every fault they could show is a row below. A later change of the architecture (the pedestals, the copy of the follower current at the output, the Z window clamp and the overshoot pull-down) was read again in the same way, and its findings are the R rows. Every figure comes from ``signoff run signoff/vic.toml`` with the core drawn and extracted and vic_bias as a schematic, at the four corners, unless the row says otherwise. The crossings are the runs of ``make crossings`` on the schematic, recorded in the crossings notes.
+The plan was read by reviewers who had only the specification and the plan, and every fault they could show is a row below. A later change of the architecture (the pedestals, the copy of the follower current at the output, the Z window clamp and the overshoot pull-down) was read again in the same way, and its findings are the R rows. Every figure comes from ``signoff run signoff/vic.toml`` in ``.ci/run`` on commit ba5a937 with the core drawn and extracted and vic_bias as a schematic, at the four corners, unless the row says otherwise. The crossings are the runs of ``make crossings`` on the schematic, recorded in the crossings notes.
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +135,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
    * - L3
      - VIN from 0.1 V to 0 V: MS and MO turned off, the pedestals pulled sd and od down, and the output reversed to -5.5 uA (slow_cold) and -7.9 uA (ff, 3.0 V, 125 C); back at 0.1 V it peaked 6 to 9 times its final value and settled in 5.4 to 6.8 us.
      - blocks function below range
-     - The floor on I(MS) and the clamp on the cascode gate keep G and vc near their running levels. The pedestals still exceed the floor, so sd and od collapse at 0 V input. A PMOS gated by sd then lifts the cascode gate, so MOC cannot carry current back from IOUT into the pedestal on od (28 nA at slow without it). A floor on the follower's gate keeps the follower's loop closed below range, so it no longer overshoots x on VIN's return (a 9.4 uA glitch of about 20 ns at slow_cold without it).
+     - The floor on I(MS) and the clamp on the cascode gate keep G and vc near their running levels. The pedestals still exceed the floor, so sd and od collapse at 0 V input. A PMOS gated by sd then lifts the cascode gate, so MOC cannot carry current back from IOUT into the pedestal on od (28 nA at slow without it, in ``.ci/run`` on commit 329cc05). A floor on the follower's gate keeps the follower's loop closed below range, so it no longer overshoots x on VIN's return (a 9.4 uA glitch of about 20 ns at slow_cold without it, same run).
      - below bench (own rows): recovery 2.80 to 4.14 us; no reversed output at 0 V or at either edge, four corners, IOUT 0.8 and 2.5 V; peak after the return 1.33 to 1.39, pending (below_peak).
    * - L4
      - The upper Z clamp's PMOS sat in an n-well on VDD, so the body effect put it 0.41 to 0.51 V above zref instead of 0.3 V.

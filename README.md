@@ -28,7 +28,7 @@ The core is a current-feedback OTA (The Current-Feedback OTA, Sections 3 and 4):
 
 ## Results
 
-The datasheet in doc/ holds the full table, the model beside the transistors, the curves and the known limits, and its table matches this one. Every figure below comes from `signoff run signoff/vic.toml` (in `.ci/run` on a fresh clone) with the core (vic_ccii, vic_ota, vic_rconv, vic_mirror and Cg) drawn and extracted, and vic_bias simulated as a schematic beside it, over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The worst value over the corners and conditions is given.
+The datasheet in doc/ holds the full table, the model beside the transistors, the curves and the known limits, and its table matches this one. Every figure below comes from `signoff run signoff/vic.toml` (in `.ci/run` on a fresh clone of commit ba5a937) with the core (vic_ccii, vic_ota, vic_rconv, vic_mirror and Cg) drawn and extracted, and vic_bias simulated as a schematic beside it, over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The worst value over the corners and conditions is given.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|

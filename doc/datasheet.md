@@ -104,6 +104,6 @@ Every plot is drawn by `make plots` (artivo/plots.py) from the run folders that 
 - The noise stretch goal of 45 nV/rtHz is missed (75.5 nV/rtHz). MS, MO and the follower copies set it.
 - The untrimmed output offset is up to 211 nA at 3 sigma, mostly from the conveyor's input pair.
 - After PD falls, IOUT overshoots its final value by up to 26% before settling within 2.6 us, which misses our aim of 20%. After a 1 us supply ramp it settles within 3.3 us, but at slow_cold and VIN 0.1 V a spike of about 10 ns near the ramp's end reaches 2.3 times the final value, when the bias comes up and the conveyor's follower overshoots x. The design notes record the attempts on both peaks.
-- With VIN below its range (0 V), the output rests at a small positive current, 0.1 to 0.7 uA on the schematic, which the conveyor's follower keeps flowing into x. The output does not reverse at 0 V or on the steps into and out of it, and recovers within 4.2 us. About 2 us after VIN's return, when the mirror takes the current back from the follower, IOUT spikes to 1.3 to 1.4 times its final value for about 30 ns, which misses our aim of 20%.
+- With VIN below its range (0 V), the output rests at a small positive current, 0.1 to 0.7 uA in the below bench on a scratch copy of the schematic, which the conveyor's follower keeps flowing into x. The output does not reverse at 0 V or on the steps into and out of it, and recovers within 4.2 us. About 2 us after VIN's return, when the mirror takes the current back from the follower, IOUT spikes to 1.3 to 1.4 times its final value for about 30 ns, which misses our aim of 20%.
 - The model has no follower cut-off and no tracking error of x. It fails above about 150 kHz at full amplitude, where the loop's residual is large (records notes).
 - The bias cell is a schematic beside the drawn core.

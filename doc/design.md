@@ -52,7 +52,7 @@ The noise row is met at 75.6 nV/rtHz. The noise notes give the breakdown and eac
 
 The loop has two integrators, Cz on Z and the gate bus with Cg on g, and one zero from Rz near 0.24 MHz. The OTA's transconductance is about 9 uS at tt. The source resistors cap gm(MS) near 1/1.35 kOhm at high current, which narrows its spread over VIN and the corners. On the schematic before Cg (the loop bench through `signoff sim` at the four corners) the crossover lay between 0.66 and 1.73 MHz over VIN and the corners; Cg lowers it. The non-dominant poles are the follower loop at x (its crossover at 10.6 to 18.8 MHz in the same runs), the follower drain and Z-copy nodes, and the folding nodes of the OTA.
 
-Cg was added once the core was drawn. The extracted conveyor cost the main loop about 4 deg at fast, VIN 1.1 V (54.7 deg against 59.5 on the schematic). Raising Rz moved the crossover up with the zero and lost margin, and a third Cz would have grown the OTA cell. With 4.7 pF on g the extracted margin is 57.0 deg, for about 2 dB of THD at slow (-63.5 dBc).
+Cg was added once the core was drawn. The extracted conveyor cost the main loop about 4 deg at fast, VIN 1.1 V (54.7 deg against 59.5 on the schematic). Raising Rz moved the crossover up with the zero and lost margin, and a third Cz would have grown the OTA cell. With 4.7 pF on g the extracted margin is 57.0 deg, for about 2 dB of THD at slow (-63.5 dBc; pm and thd rows of `.ci/run` on commit ba5a937).
 
 The follower loop is a two-stage amplifier around the NMOS follower, compensated by a 0.94 pF Miller capacitor with a 31 kOhm nulling resistor.
 
@@ -67,11 +67,11 @@ A double integrator with a zero is only conditionally stable, and the follower c
 - A clamp pulls g down once it rises above r1, the gate of a replica of MS at a small current, and a second one holds the cascode gate below r1. After PD, g and the cascode gate therefore drop from VDD as soon as the bias is up. The G clamp leaks up to about 2 uA into g at VIN 0.1 V and 125 C. Its floor is set where the clamp's current equals the OTA's pull-up, which leaves I(MS) at 2.2 to 5.8 uA by the reviewer's estimate on the kit's models, below the 10.5 uA that the pedestals give in range (review row C3).
 - The follower's current is limited to about 18 uA by its degenerated diode (a wake transient of the schematic at slow_cold). During a wake it saturates there until MS takes over.
 - Below the input range MS falls under its pedestal, and sd and od collapse to about 0.2 V. A small PMOS gated by sd (xmvu) then lifts the cascode gate to the xmcv clamp near r1, so MOC stays off with IOUT at 2.5 V and cannot carry current back from the output into the pedestal on od.
-- A clamp in the conveyor (xmlc, with its level device xmls and xmlr, a replica of the follower) holds the follower's gate o2 near its threshold. With VIN below x the amplifier would pull o2 down to about 0.2 V, and on VIN's return the follower would come back late and overshoot x. Below range the follower now keeps 0.1 to 0.7 uA flowing into x (schematic, four corners), which its copy adds to IOUT, so the output rests slightly positive at VIN 0 V.
+- A clamp in the conveyor (xmlc, with its level device xmls and xmlr, a replica of the follower) holds the follower's gate o2 near its threshold. With VIN below x the amplifier would pull o2 down to about 0.2 V, and on VIN's return the follower would come back late and overshoot x. Below range the follower now keeps 0.1 to 0.7 uA flowing into x (below bench on a scratch copy of the schematic, four corners), which its copy adds to IOUT, so the output rests slightly positive at VIN 0 V.
 
-The output cascodes are 500 um wide. Their drain junctions sit in the n-well on VDD, and at 1000 um a 1 us supply ramp pushed about 12 uA into IOUT through them before the bias was up. At slow, VIN 1.1 V and IOUT 2.5 V, MOC keeps 32 mV and an MO unit 29 mV of saturation margin (operating point of the schematic).
+The output cascodes are 500 um wide. Their drain junctions sit in the n-well on VDD, and at 1000 um a 1 us supply ramp pushed about 12 uA into IOUT through them before the bias was up (transient of the schematic at slow_cold with ammeters in a scratch copy of the cells). At slow, VIN 1.1 V and IOUT 2.5 V, MOC keeps 32 mV and an MO unit 29 mV of saturation margin (operating point of the schematic in a scratch deck).
 
-The results against our own aims (20% overshoot, no reversal, 5 us recovery), from the wake, ramp and below benches at the four corners, extracted:
+The results against our own aims (20% overshoot, no reversal, 5 us recovery), from the wake, ramp and below benches at the four corners of `signoff run signoff/vic.toml` in `.ci/run` on commit ba5a937, extracted:
 
 | Case | Recovery | Peak over final | Reversed output |
 |---|---|---|---|
@@ -79,12 +79,12 @@ The results against our own aims (20% overshoot, no reversal, 5 us recovery), fr
 | 1 us supply ramp, VIN 0.1 and 1.0 V, IOUT 2.5 V | 2.36 to 3.28 us | 1.38 to 2.34 | none |
 | VIN 0.1 to 0 to 0.1 V, IOUT 0.8 and 2.5 V | 2.80 to 4.14 us | 1.33 to 1.39 | none |
 
-The three peaks miss our aim of 1.2 and stay on the pending list. After PD the peak is the loop's own overshoot, as MS takes over from the saturated follower while g still slews. After a supply ramp the worst figure (slow_cold, VIN 0.1 V) is a spike of about 10 ns near the ramp's end, when the bias comes up and the follower overshoots x as it did on VIN's return from below range. The same spike is in the core as drawn before the changes above (10.5 uA in a 2 ns-step rerun of the ramp bench on that extraction, slow_cold), where the cascodes' displacement current had hidden it at the 10 ns step of the bench. At VIN 1.0 V the ramp ends in the same overshoot as a wake.
+The three peaks miss our aim of 1.2 and stay on the pending list. After PD the peak is the loop's own overshoot, as MS takes over from the saturated follower while g still slews. After a supply ramp the worst figure (slow_cold, VIN 0.1 V) is a spike of about 10 ns near the ramp's end, when the bias comes up and the follower overshoots x as it did on VIN's return from below range. The same spike is in the core as drawn before the changes above (10.5 uA in a 2 ns-step rerun of the ramp bench on its extraction from `.ci/run` on commit 329cc05, slow_cold), where the cascodes' displacement current had hidden it at the 10 ns step of the bench. At VIN 1.0 V the ramp ends in the same overshoot as a wake.
 
-On VIN's return from below range the follower carries the output at once, through its copy, until g has slewed down and sd and od have charged back to their running level, about 2 us later. There MOC starts to conduct while the follower's copy still carries most of the current, and IOUT spikes for about 30 ns (a transient of the extracted core at slow_cold). The schematic gives 1.13 to 1.20 for the same peak. Three attempts, none taken:
+On VIN's return from below range the follower carries the output at once, through its copy, until g has slewed down and sd and od have charged back to their running level, about 2 us later. There MOC starts to conduct while the follower's copy still carries most of the current, and IOUT spikes for about 30 ns (a transient of the extracted core at slow_cold). The below bench on a scratch copy of the schematic gives 1.13 to 1.20 for the same peak. Three attempts, none taken:
 
 - A higher floor on I(MS), with the floor replica's current raised 24 times so that MS stays above its pedestal below range, brought the peak to 1.05 at tt and 1.02 at slow but left 1.37 at slow_cold (raised 16 times: 1.26 to 1.34). The floor clamp's leakage into g at the bottom of the THD swing then cost the thd row, with -50.9 dBc at slow (-56.1 dBc at 16 times; schematic, IOUT 2.5 V for the peaks).
-- Diode-connected PMOS keepers from VDD on sd and od (w = 4 um, l = 2 um) hold both nodes near 1.9 V below range at slow, so they recharge faster on the return. In the extracted core with the two devices added to its netlist, the peak was 1.17 to 1.29 (tt and slow_cold worst) and the recovery 2.4 to 3.0 us, at one output level a corner.
+- Diode-connected PMOS keepers from VDD on sd and od (w = 4 um, l = 2 um) hold both nodes near 1.9 V below range at slow, so they recharge faster on the return. In the below bench's extracted netlist from `.ci/run` on commit ba5a937, with the two devices added to it, the peak was 1.17 to 1.29 (tt and slow_cold worst) and the recovery 2.4 to 3.0 us, at one output level a corner.
 - The same keepers 16 um wide gave 1.12 to 1.31 in the same runs, and THD at slow fell from -65.7 to -65.2 dBc (schematic). The spike at the hand-over remains in both, because g still slews down while the mirror is cut off and the follower's copy lags when MOC starts to conduct.
 
 Attempts on the peaks, each on the schematic in a scratch copy of the cells unless marked, with the wake and ramp benches at tt and slow_cold unless marked:
@@ -104,7 +104,7 @@ Larger capacitance on g meets both aims on the schematic, but it costs 2.2 dB of
 
 ## Offset
 
-The untrimmed output offset is 3 sigma 198 nA at tt and at most 211 nA over the corners and output levels (offset row, 30 samples, extracted). Mismatch runs with only one group of devices drawn (20 samples at tt, VIN 0.1 to 1.1 V, IOUT 1.6 V, in a scratch deck) give a standard deviation of 61 nA for the conveyor's pair, loads and gain stage, 17 nA for the MS and MO units with their resistors, 14 nA for the pedestals and 12 nA for the follower copies, against 57 nA for everything. The conveyor's input offset, about 1.2 mV, is therefore the main source. Larger loads would take it down, but they cost the follower loop its margin (noise attempts, step 2), so we left it.
+The untrimmed output offset is 3 sigma 198 nA at tt and at most 211 nA over the corners and output levels (offset row, 30 samples, extracted, `.ci/run` on commit ba5a937). Mismatch runs with only one group of devices drawn (20 samples at tt, VIN 0.1 to 1.1 V, IOUT 1.6 V, in a scratch deck) give a standard deviation of 61 nA for the conveyor's pair, loads and gain stage, 17 nA for the MS and MO units with their resistors, 14 nA for the pedestals and 12 nA for the follower copies, against 57 nA for everything. The conveyor's input offset, about 1.2 mV, is therefore the main source. Larger loads would take it down, but they cost the follower loop its margin (noise attempts, step 2), so we left it.
 
 ## Power-down
 

@@ -124,18 +124,18 @@ Each entry is a failure met while the first cut was built, with its cause and it
 
 ## Output reversed below the input range
 
-- Seen: with VIN at 0 V and IOUT at 2.5 V at slow, IOUT sank 28 nA on the extracted core over the bench's last 5 us at 0 V, and 215 nA on the schematic, steadily from about 1 us after the step.
+- Seen: with VIN at 0 V and IOUT at 2.5 V at slow, IOUT sank 28 nA on the extracted core over the bench's last 5 us at 0 V (below row, `.ci/run` on commit 329cc05), and 215 nA in the below bench on a scratch copy of the schematic, steadily from about 1 us after the step.
 - Cause: the pedestals exceed the floor on I(MS), so below the input range sd and od collapse to about 0.2 V. The cascode gate stayed near 2.0 V, and with IOUT at 2.5 V as its source MOC conducted in weak inversion from the output into the pedestal on od. The earlier reading, a cascode gate pulled down by the step and restored only slowly, described the transient at slow_cold, not the steady state at 125 C.
-- Fix: xmvu in vic_mirror, gated by sd, lifts the cascode gate to the xmcv clamp near r1 once sd collapses, so MOC is off. The below bench then gives no reversal at the four corners and both output levels (schematic), and 0 nA at slow with the core extracted.
+- Fix: xmvu in vic_mirror, gated by sd, lifts the cascode gate to the xmcv clamp near r1 once sd collapses, so MOC is off. The below bench then gives no reversal at the four corners and both output levels, on a scratch copy of the schematic and on the extracted core (below rows, `.ci/run` on commit ba5a937).
 
 ## Glitch when VIN returns from below range
 
-- Seen: on VIN's step from 0 back to 0.1 V, IOUT reversed by 9.4 uA for about 20 ns at slow_cold (extracted) and by 16.9 uA on the schematic.
+- Seen: on VIN's step from 0 back to 0.1 V, IOUT reversed by 9.4 uA for about 20 ns at slow_cold on the extracted core (below_glitch row, `.ci/run` on commit 329cc05) and by 16.9 uA in the below bench on a scratch copy of the schematic.
 - Cause: with VIN below x, the conveyor's amplifier held o2 at 0.2 V, under the follower's threshold. On VIN's return the follower came back late and overshot x by 0.3 V, and its diode node nd fell by 2 V within a few ns. That edge coupled through the gate of the copy to IOUT (xmpo) and drove the output negative.
-- Fix: a clamp (xmlc, with its level device xmls and a replica of the follower, xmlr) holds o2 near the follower's threshold, so the follower keeps a trickle into x below range and its loop stays closed. The least output during the below bench is then +44 to +690 nA at the four corners and both output levels (schematic), and the peak after the return fell from 3.9 to at most 1.2 times the final value. A first clamp whose level device was as narrow as its replica's (xmls and xmlc of equal width) sat 0.3 V under the threshold at -40 C, because the amplifier drives several uA into it there, and still gave 15.9 uA at slow_cold.
+- Fix: a clamp (xmlc, with its level device xmls and a replica of the follower, xmlr) holds o2 near the follower's threshold, so the follower keeps a trickle into x below range and its loop stays closed. The least output during the below bench is then +44 to +690 nA at the four corners and both output levels (scratch copy of the schematic), and no reversal on the extracted core (below_glitch row, `.ci/run` on commit ba5a937), and on the schematic the peak after the return fell from 3.9 to at most 1.2 times the final value (1.33 to 1.39 on the extracted core, a pending row). A first clamp whose level device was as narrow as its replica's (xmls and xmlc of equal width) sat 0.3 V under the threshold at -40 C, because the amplifier drives several uA into it there, and still gave 15.9 uA at slow_cold.
 
 ## Supply-ramp peak through the output cascode
 
-- Seen: after a 1 us supply ramp at VIN 0.1 V and IOUT 2.5 V, IOUT peaked at 1.7 to 2.3 times its final value (extracted), at about 0.65 us, during the ramp.
+- Seen: after a 1 us supply ramp at VIN 0.1 V and IOUT 2.5 V, IOUT peaked at 1.7 to 2.3 times its final value on the extracted core (startup_peak row, `.ci/run` on commit 329cc05), at about 0.65 us, during the ramp.
 - Cause: the drain junctions of the 1000 um output cascode sit in the n-well on VDD, and the ramp's 3 V/us through their capacitance gave about 12 uA into IOUT before the bias was up.
-- Fix: both cascodes are 500 um wide. The schematic then peaks at 1.19 to 1.26 times the final value, at VIN 1.0 V after the ramp, which is the loop's own overshoot as after PD. The saturation margins at slow, VIN 1.1 V, IOUT 2.5 V (operating point of the schematic) are 32 mV for MOC and 29 mV for an MO unit. Cascode n-wells tied to their sources were tried first: the ramp peak rose to 2.4 to 2.9 times the final value, and below range IOUT sank 6.4 uA through MOC's drain junction, forward biased into the collapsed od.
+- Fix: both cascodes are 500 um wide. The ramp bench on the schematic (`signoff run` of a scratch configuration without the layout) then peaks at 1.19 to 1.26 times the final value, at VIN 1.0 V after the ramp, which is the loop's own overshoot as after PD. On the extracted core the row still reads 1.38 to 2.34 (`.ci/run` on commit ba5a937): a spike of about 10 ns at the ramp's end, when the follower comes up and overshoots x, which the displacement current had hidden, so the row stays pending (design notes). The saturation margins at slow, VIN 1.1 V, IOUT 2.5 V (operating point of the schematic in a scratch deck) are 32 mV for MOC and 29 mV for an MO unit. Cascode n-wells tied to their sources were tried first, on a scratch copy of the schematic: the ramp peak rose to 2.4 to 2.9 times the final value, and below range IOUT sank 6.4 uA through MOC's drain junction, forward biased into the collapsed od.
