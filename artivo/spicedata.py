@@ -95,11 +95,11 @@ def nodeset_from_wrdata(path):
 
     kept = [(name, field) for name, field in zip(lines[0][1::2], lines[1][1::2])
             if "#" not in name and not name.startswith(("i(", "@"))]
-    values = numbers(path, [(2, [field for _, field in kept])], len(kept), "expected")[0] if kept else []
-    settings = [f"v({name})={value:.9g}" for (name, _), value in zip(kept, values)]
-    if not settings:
+    if not kept:
         raise MeasurementError(f"{path}: holds no node voltage")
-    return ".nodeset " + "\n+ ".join(settings)
+    names, fields = zip(*kept)
+    values = numbers(path, [(2, fields)], len(fields), "expected")[0]
+    return ".nodeset " + "\n+ ".join(f"v({name})={value:.9g}" for name, value in zip(names, values))
 
 
 def read_named_wrdata(path, names):

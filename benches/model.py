@@ -232,8 +232,9 @@ def transistor_thd(folder):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    # The transistor THD run, the longest, goes beside the block runs. This
-    # bench is among the last that signoff starts, when most cores are idle.
+    # The transistor THD run, the longest, goes beside the block runs, in its
+    # own ngspice process; its files (transistor_thd.*, thd.txt) share no
+    # name with theirs.
     pool = ThreadPoolExecutor(max_workers=1)
     transistor = pool.submit(transistor_thd, folder)
     try:

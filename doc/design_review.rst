@@ -93,7 +93,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - The core is drawn by one script that places the four cells and wires them, with GO/GM and XN/XS as separate pins, and every locked row runs on its extraction.
      - LVS of vic_core (its analog configuration) and every row of signoff/vic.toml.
    * - R1
-     - The Z window limits the OTA's input to 0.23 V, so g slews at about 2 uA into 14 pF after a PD release; by hand this gives 6.1 to 7.0 us at slow_cold with the first plan's other allowances.
+     - The Z window limits the OTA's input to 0.23 V, so g slews at about 2 uA into 14 pF after a PD release; the reviewer's estimate from that slew gives 6.1 to 7.0 us at slow_cold with the first plan's other allowances.
      - blocks wake (by estimate)
      - None yet: the simulated wake-up meets the row with 1.8 us to spare, because the follower's current during the slew pulls Z to the clamp and the pull-down return speeds the recovery. Moving the clamp to the Cz node and a slew boost on g remain the options.
      - The window clamps now act on the Cz node and leave the OTA's input free (L2). wake at VIN 1.0 V: 1.68 to 2.51 us.
@@ -126,7 +126,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - At tt, VIN 0.6 V, 10 kHz the first landing gave 113.9 nV/rtHz: the MS and MO units 75 nV of channel noise and 34 nV of flicker, the conveyor's loads 55 nV of flicker, the follower copy 32 nV, the pair 30 nV.
      - blocks noise
      - Source resistors on every MS and MO unit (1.35 kOhm a side), pedestals cut from three units to two, a larger conveyor pair and loads with a faster first stage, and 50 kOhm source resistors on the follower diode and its copies. The attempts and the breakdown are in the noise notes.
-     - noise at tt: 75.6 nV/rtHz on the schematic, 75.5 nV/rtHz with the core extracted.
+     - noise at tt: 75.5 nV/rtHz on the schematic (``signoff sim signoff/vic.toml noise --corner tt --schematic`` on commit 2734919), 75.5 nV/rtHz with the core extracted.
    * - L2
      - PD release at VIN 1.0 V: IOUT peaked at 180 uA (tt) and 220 uA (slow_cold) against 50 uA, with x at 2.5 to 2.9 V.
      - risks wake, reliability

@@ -56,7 +56,7 @@ def probe_runs(gr=0.0, turned=False):
 
 
 def return_ratio():
-    """Return ratio of gm with the break closed, worked out by hand."""
+    """Return ratio of gm with the break closed, worked out in closed form."""
     s = 2j * np.pi * FREQUENCY
     node = 1 / (1 / RIN + s * CIN + 1 / RS + s * CS)
     feedback = 1 / (1 / RF + s * CF)

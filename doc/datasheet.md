@@ -99,6 +99,8 @@ Every plot is drawn by `make plots` (artivo/plots.py) from the run folders that 
 
 ## Known limits
 
+The figures here are those of the tables above (extracted, `.ci/run` on commit ba5a937) unless a sentence names another run.
+
 - THD is met with 3.5 dB to spare at slow, but the stretch goal of -70 dBc is missed at every corner (-69.6 dBc at tt). In transients of the schematic at the four corners, with ammeters in a scratch copy of the cells, the harmonics come from the lag of the follower copy, which lets the loop's residual reach the output, and from the current drawn at x that the output does not see (capacitance, and at 125 C the pull-down's leakage less its copy).
 - THD is a 100 kHz figure. At tt, 500 mV peak, the extracted core gives -88 dBc at 20 kHz, -81 dBc at 50 kHz and -69.6 dBc at 100 kHz, but -32 dBc at 200 kHz and -10 dBc at 500 kHz (records notes, `make records`). In a transient of the schematic at tt and 200 kHz (-32 dBc), the loop's residual current outgrows the follower's standing current of about 2 uA, the follower, which can only source, carries under 50 nA for 23% of each period, and x leaves VIN by up to 46 mV.
 - The noise stretch goal of 45 nV/rtHz is missed (75.5 nV/rtHz). MS, MO and the follower copies set it.

@@ -42,9 +42,9 @@ Every IB output of vic_bias sources 4 uA at tt (3.1 to 6.1 uA over the corners a
 
 ## Noise
 
-The noise row is met at 75.6 nV/rtHz. The noise notes give the breakdown and each attempt. In short:
+The noise row is met at 75.5 nV/rtHz on the extracted core (noise row of `.ci/run` on commit ba5a937) and at 75.5 nV/rtHz on the schematic (`signoff sim signoff/vic.toml noise --corner tt --schematic` on commit 2734919). The noise notes give the breakdown and each attempt. In short:
 
-- Every MS and MO unit has its own 10.8 kOhm source resistor. For the 92 mV it drops at 68 uA (ss, 125 C, low resistance, by hand), it lowers the mirror's noise more than the same headroom spent on overdrive, because its voltage grows with I rather than with sqrt(I). It also divides the units' own mismatch and flicker by 1 + gm*Rs.
+- Every MS and MO unit has its own 10.8 kOhm source resistor. For the 92 mV it drops at 68 uA (the eight units' 1.35 kOhm in parallel times the current at ss, 125 C, low resistance), it lowers the mirror's noise more than the same headroom spent on overdrive, because its voltage grows with I rather than with sqrt(I). It also divides the units' own mismatch and flicker by 1 + gm*Rs.
 - The follower diode and its copy to IOUT, whose noise reaches the output whole, sit on 50 kOhm source resistors. A cascode did not fit under IOUT at 2.5 V, VDD 3.0 V.
 - The conveyor's pair (96u/2u at 12 uA a side) and loads (8u/4u) are larger and carry more current than in the first landing. Larger loads put the first stage's mirror pole under the follower loop's crossover.
 
@@ -56,7 +56,7 @@ Cg was added once the core was drawn. The extracted conveyor cost the main loop 
 
 The follower loop is a two-stage amplifier around the NMOS follower, compensated by a 0.94 pF Miller capacitor with a 31 kOhm nulling resistor.
 
-At the bottom of the THD swing the pedestals keep I(MS) at 10 uA or more. Without them the loop had no gain at 200 kHz there, the follower carried the harmonics of g, and the copy's lag let them reach the output (-51.7 dBc at slow, thd bench on the schematic).
+At the bottom of the THD swing the pedestals keep I(MS) at VIN/R - Iref + 8 uA, about 10.5 uA at VIN 0.1 V (review row C3). Without them the loop had no gain at 200 kHz there, the follower carried the harmonics of g, and the copy's lag let them reach the output (-51.7 dBc at slow, thd bench on the schematic).
 
 ## Large signals
 
@@ -64,7 +64,7 @@ A double integrator with a zero is only conditionally stable, and the follower c
 
 - A window clamp holds zz, the Cz node behind Rz, between about 0.1 V below and 0.27 V above the OTA's reference, so Cz cannot wind up while g slews. The OTA's input itself is left free, so the OTA slews g down at its full 16 uA tail. Rising, g moves with at most about 6 uA, because Z can only rise by Rz times the current into it, so a recovery after MS overshoots rests on the pull-down below.
 - An NMOS pull-down at x (xmx2), gated by the pair's first-stage output through a diode, conducts when x overshoots VIN. Its current is mirrored into Z with the sign of a follower current that has been cut off, so Z recovers as fast as x overshoots, and a second copy takes the same current out of IOUT, so the output stays at VIN/R during the overshoot. In normal operation it carries 2 nA at tt and 0.16 uA at fast, VIN 1.1 V (operating point of the schematic).
-- A clamp pulls g down once it rises above r1, the gate of a replica of MS at a small current, and a second one holds the cascode gate below r1. After PD, g and the cascode gate therefore drop from VDD as soon as the bias is up. The G clamp leaks up to about 2 uA into g at VIN 0.1 V and 125 C. Its floor is set where the clamp's current equals the OTA's pull-up, which leaves I(MS) at 2.2 to 5.8 uA by the reviewer's estimate on the kit's models, below the 10.5 uA that the pedestals give in range (review row C3).
+- A clamp pulls g down once it rises above r1, the gate of a replica of MS at a small current, and a second one holds the cascode gate below r1. After PD, g and the cascode gate therefore drop from VDD as soon as the bias is up. By the reviewer's estimate on the kit's models (review row C3), the G clamp leaks up to about 2 uA into g at VIN 0.1 V and 125 C, and its floor, where the clamp's current equals the OTA's pull-up, leaves I(MS) at 2.2 to 5.8 uA, below the 10.5 uA that the pedestals give in range.
 - The follower's current is limited to about 18 uA by its degenerated diode (a wake transient of the schematic at slow_cold). During a wake it saturates there until MS takes over.
 - Below the input range MS falls under its pedestal, and sd and od collapse to about 0.2 V. A small PMOS gated by sd (xmvu) then lifts the cascode gate to the xmcv clamp near r1, so MOC stays off with IOUT at 2.5 V and cannot carry current back from the output into the pedestal on od.
 - A clamp in the conveyor (xmlc, with its level device xmls and xmlr, a replica of the follower) holds the follower's gate o2 near its threshold. With VIN below x the amplifier would pull o2 down to about 0.2 V, and on VIN's return the follower would come back late and overshoot x. Below range the follower now keeps 0.1 to 0.7 uA flowing into x (below bench on a scratch copy of the schematic, four corners), which its copy adds to IOUT, so the output rests slightly positive at VIN 0 V.

@@ -1,12 +1,12 @@
 # Noise at 10 kHz
 
-The noise row asks for at most 80 nV/rtHz at 10 kHz, input at 0.6 V, on the schematic at tt. The first landing gave 113.9 nV/rtHz. The row is now met at 75.6 nV/rtHz (`signoff sim signoff/vic.toml noise --corner tt`, schematic).
+The noise row asks for at most 80 nV/rtHz at 10 kHz, input at 0.6 V, on the schematic at tt. The first landing gave 113.9 nV/rtHz. The row was met at 75.6 nV/rtHz on the schematic at step 6 below (`signoff sim signoff/vic.toml noise --corner tt`, before the core was drawn). On commit 2734919 it reads 75.5 nV/rtHz on the schematic (`signoff sim signoff/vic.toml noise --corner tt --schematic`) and 75.5 nV/rtHz on the extracted core (noise row of `.ci/run` on commit ba5a937).
 
 ## Where the noise comes from
 
 At the output, IOUT = VIN/R + (I(MO) - I(MS)) + (pedestal on sd - pedestal on od) + the copy's error. The noise of g, of the OTA, of Iref and of the Z copy therefore cancels, while MS, MO, their source resistors, each pedestal sink, the follower diode and its copy to IOUT add their whole drain noise. The conveyor's input noise and the resistor's own noise add as an input voltage.
 
-The breakdown below comes from ngspice's per-device listing at one frequency (`noise v(sense) vin lin 1 10k 10k 1`, then `print all` in the noise plot), input-referred through R = 20 kOhm, on the netlists of this landing. Devices of one group are added as a root sum of squares. The listing's groups add to 79.4 nV/rtHz against the total of 75.6, so the split is a guide, not an exact budget.
+The breakdown below comes from ngspice's per-device listing at one frequency (`noise v(sense) vin lin 1 10k 10k 1`, then `print all` in the noise plot), input-referred through R = 20 kOhm, on the netlists of step 6 below. Devices of one group are added as a root sum of squares. The listing's groups add to 79.4 nV/rtHz against the total of 75.6, so the split is a guide, not an exact budget.
 
 | Group | nV/rtHz | of it flicker |
 |---|---|---|

@@ -30,7 +30,7 @@ On a supply ramp nothing drives sx while the core is at zero current. A 150 fF c
 
 ### Power-down
 
-The PD inverter (PMOS w = 4 µm, NMOS w = 2 µm, l = 0.5 µm) drives PDB with edges of about 5 to 7 ns into 1 pF. With PD high, PMOS clamps hold pg and pc at VDD, NMOS clamps hold ng and nc at VSS, and an NMOS on each output pin holds it at VSS. Every branch, the start-up included, is then off. Releasing PD clamps nothing and enables the kick, which restarts the core from the armed latch.
+The PD inverter (PMOS w = 4 µm, NMOS w = 2 µm, l = 0.5 µm) drives PDB into 1 pF with a fall of 4.9 ns and a rise of 6.1 ns at tt, 90% to 10% of the supply, and 4.3 to 8.6 ns at the four crossings (the bias block bench in a scratch copy with the two edges measured, schematic, commit 2734919). With PD high, PMOS clamps hold pg and pc at VDD, NMOS clamps hold ng and nc at VSS, and an NMOS on each output pin holds it at VSS. Every branch, the start-up included, is then off. Releasing PD clamps nothing and enables the kick, which restarts the core from the armed latch.
 
 ## Results
 
