@@ -2,14 +2,17 @@
 .include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
+* KLU factors the extracted core's matrix faster than Sparse.
+.option klu
+
 .param vout=2.5
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 1u {vdd})
 vin vinsrc 0 pwl(0 0.1 20u 0.1 20.01u 0 40u 0 40.01u 0.1)
 rin vinsrc vin 1k
-vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+vpd pdsrc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
 rpd pdsrc pd 1k
-vout outsrc 0 {vout}
+vout outsrc 0 pwl(0 0 1u {vout})
 rout outsrc iout 100
 cout iout 0 5p
 vrgnd rgnd 0 0
@@ -17,10 +20,12 @@ xdut vdd 0 vin iout pd rgnd vic
 
 .control
 save i(vout) i(vrgnd)
-tran 10n 60u 0 50n
+* Every node starts at 0 V and the supply ramps up with PD held high, so no
+* operating point is solved. PD falls at 3 us.
+tran 10n 60u 0 50n uic
 let iout = i(vout)
 
-* The macro wakes from PD at 1 us; the first 20 us are not judged.
+* The first 20 us are not judged.
 meas tran before avg iout from=18u to=20u
 meas tran final avg iout from=58u to=60u
 meas tran lowest min iout from=20u to=60u

@@ -2,22 +2,27 @@
 .include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
+* KLU factors the extracted core's matrix faster than Sparse.
+.option klu
+
 .param vout=1.6
 
 * SUPPLY AND PINS
-vdd vdd 0 {vdd}
-vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+vdd vdd 0 pwl(0 0 1u {vdd})
+vpd pdsrc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
 rpd pdsrc pd 1k
 vin vinsrc 0 pwl(0 0.1 12u 0.1 12.01u 0.35 20u 0.35 20.01u 0.6 28u 0.6 28.01u 0.85 36u 0.85 36.01u 1.1)
 rin vinsrc vin 1k
-vout outsrc 0 {vout}
+vout outsrc 0 pwl(0 0 1u {vout})
 rout outsrc iout 100
 cout iout 0 5p
 vrgnd rgnd 0 0
 xdut vdd 0 vin iout pd rgnd vic
 
 .control
-tran 10n 44u 0 50n
+* Every node starts at 0 V and the supply ramps up with PD held high, so no
+* operating point is solved. PD falls at 3 us.
+tran 10n 44u 0 50n uic
 let iout = i(vout)
 let rnow = v(xdut.x) / i(vrgnd)
 

@@ -2,6 +2,11 @@
 .include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
+* KLU factors the extracted core's matrix about ten times faster than Sparse,
+* and its gmin stepping reaches the operating point where Sparse fell back to
+* a transient.
+.option klu
+
 .param vout=1.6
 
 vdd vdd 0 {vdd}

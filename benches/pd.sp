@@ -2,6 +2,9 @@
 .include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
+* KLU factors the extracted core's matrix faster than Sparse.
+.option klu
+
 vdd vdd 0 {vdd}
 vin vinsrc 0 1.1
 rin vinsrc vin 1k

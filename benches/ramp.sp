@@ -2,6 +2,9 @@
 .include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
+* KLU factors the extracted core's matrix faster than Sparse.
+.option klu
+
 * Two macros on the same ramp, at VIN 0.1 and 1.0 V.
 vramp vddramp 0 pwl(0 0 1u {vdd})
 

@@ -2,6 +2,9 @@
 .include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
+* KLU factors the extracted core's matrix faster than Sparse.
+.option klu
+
 * Two macros: one on a 1 us ramp timed from its start, and one on a 100 us
 * ramp checked at its end.
 vfast vddfast 0 pwl(0 0 1u {vdd})
