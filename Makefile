@@ -27,15 +27,16 @@ $(SIGNOFF_RUNS): signoff-%: layout
 	@echo "== signoff run signoff/$*.toml"
 	signoff run signoff/$*.toml
 
-# Block benches at tt, outside signoff
-blocks:
+# Block benches at tt on the drawn cells, outside signoff
+blocks: layout
 	for bench in bias rconv mirror ccii ota; do \
 		signoff sim benches/blocks.toml $$bench --corner tt || exit 1; \
 	done
 
 # Every bench of benches/blocks.toml at the crossings of the specification's
-# ranges, once before the corners are called closed; writes build/crossings/table.md
-crossings:
+# ranges, on the drawn cells and on the schematic, once before the corners are
+# called closed; writes build/crossings/table.md
+crossings: layout
 	python3 benches/crossings.py
 
 # The model's long records at tt (THD against frequency and amplitude,
