@@ -39,10 +39,11 @@ blocks: layout
 crossings: layout
 	python3 benches/crossings.py
 
-# The model's long records at tt (THD against frequency and amplitude,
-# linearity, noise spectrum) with transistor THD points beside them;
-# writes build/records/. MODEL_RUN=FOLDER takes the model bench's folder
-# of an earlier run in place of a new one.
+# The model's long records (THD against frequency at tt and slow, with
+# transistor THD points beside them; THD against amplitude, linearity and
+# noise spectrum at tt); writes build/records/. MODEL_RUN=FOLDER takes the
+# output folder of an earlier run (build/signoff/vic) in place of new model
+# bench runs.
 records: layout
 	python3 benches/records.py $(MODEL_RUN)
 

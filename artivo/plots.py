@@ -370,22 +370,44 @@ def read_records(name, columns):
     return {column: np.asarray(value) for column, value in values.items()}
 
 
+def read_record_labels(name, column):
+    """One text column of a CSV that `make records` wrote, every field filled."""
+    path = RECORDS / name
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read the file ({error.strerror}); run make records") from None
+    if not rows or column not in rows[0]:
+        raise MeasurementError(f"{path}: expected the column {column}")
+    labels = [row[column].strip() for row in rows]
+    if not all(labels):
+        raise MeasurementError(f"{path}: a row has no {column}")
+    return labels
+
+
 def thd_frequency(runs):
     records = read_records("thd_frequency.csv", ["frequency_hz", "model_dbc", "transistor_dbc"])
-    chosen = runs.select("thd", "tt")
+    corners = read_record_labels("thd_frequency.csv", "corner")
     figure, (axes,) = new_figure()
-    frequency = records["frequency_hz"]
-    # A failed model point is NaN, which breaks the line there.
-    axes.semilogx(frequency, records["model_dbc"], "o-", markersize=3, linewidth=1.2,
-                  label="model, tt (build/records)")
-    points = np.isfinite(records["transistor_dbc"])
-    for run in chosen:
-        settings = thd_settings(run.folder)
-        time, vectors = read_wrdata(run.folder / "thd.txt", ["iout"])
-        measured = distortion.thd(time, vectors["iout"], **settings)
-        axes.semilogx([settings["f0"]], [measured.thd_dbc], "s", color="C1", markersize=5)
-    axes.semilogx(frequency[points], records["transistor_dbc"][points], "s", color="C1", markersize=5,
-                  label="transistors, extracted core, tt")
+    chosen = []
+    for index, corner in enumerate(dict.fromkeys(corners)):
+        colour = f"C{index}"
+        rows = np.array([label == corner for label in corners])
+        frequency = records["frequency_hz"][rows]
+        # A failed model point is NaN, which breaks the line there.
+        axes.semilogx(frequency, records["model_dbc"][rows], "o-", color=colour, markersize=3, linewidth=1.2,
+                      alpha=0.6, label=f"model, {corner} (build/records)")
+        points = np.isfinite(records["transistor_dbc"][rows])
+        axes.semilogx(frequency[points], records["transistor_dbc"][rows][points], "s", color=colour, markersize=5,
+                      label=f"transistors, extracted core, {corner}")
+        for run in runs.select("thd", corner):
+            settings = thd_settings(run.folder)
+            time, vectors = read_wrdata(run.folder / "thd.txt", ["iout"])
+            measured = distortion.thd(time, vectors["iout"], **settings)
+            axes.semilogx([settings["f0"]], [measured.thd_dbc], "s", color=colour, markersize=5)
+            chosen.append(run)
+    axes.axhline(-60, color="0.5", linewidth=0.8, linestyle="--")
     axes.set_xlabel("Frequency (Hz), 500 mV peak about 0.6 V", fontsize=9)
     axes.set_ylabel("THD (dBc)", fontsize=9)
     axes.legend(fontsize=7)

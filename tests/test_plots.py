@@ -84,3 +84,15 @@ def test_model_records_missing_or_garbled_fail(tmp_path, monkeypatch):
         plots.read_records("thd_frequency.csv", ["frequency_hz", "model_dbc"])
     (tmp_path / "thd_frequency.csv").write_text("frequency_hz,model_dbc\n1e5,failed: no convergence\n")
     assert np.isnan(plots.read_records("thd_frequency.csv", ["frequency_hz", "model_dbc"])["model_dbc"][0])
+
+
+def test_record_labels_missing_or_empty_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(plots, "RECORDS", tmp_path)
+    (tmp_path / "thd_frequency.csv").write_text("frequency_hz,model_dbc\n1e5,-60\n")
+    with pytest.raises(MeasurementError, match="column corner"):
+        plots.read_record_labels("thd_frequency.csv", "corner")
+    (tmp_path / "thd_frequency.csv").write_text("corner,frequency_hz\ntt,1e5\n,2e5\n")
+    with pytest.raises(MeasurementError, match="no corner"):
+        plots.read_record_labels("thd_frequency.csv", "corner")
+    (tmp_path / "thd_frequency.csv").write_text("corner,frequency_hz\ntt,1e5\nslow,1e5\n")
+    assert plots.read_record_labels("thd_frequency.csv", "corner") == ["tt", "slow"]
