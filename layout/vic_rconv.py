@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pya
@@ -10,11 +11,28 @@ import sg13g2_pycell_lib  # registers the SG13_dev library
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = globals().get("output") or os.path.join(ROOT, "build", "gds", "vic_rconv.gds")
 
+
+def sizes(instance):
+    """w, l and b of one resistor of the cell's netlist, as the PCell takes them."""
+    with open(os.path.join(ROOT, "cells", "vic_rconv.spice")) as netlist:
+        for line in netlist:
+            words = line.split()
+            if words and words[0] == instance:
+                return dict(re.findall(r"(\w+)=(\S+)", line.split("$")[0]))
+    raise RuntimeError(f"no {instance} in cells/vic_rconv.spice")
+
+
+SEGMENT = sizes("xr1")
 COLUMNS = 10       # eight segments between two dummies
-PITCH = 3.0        # segment pitch, 1 um of poly space
+POLY_SPACE = 1.0
+PITCH = float(SEGMENT["w"].rstrip("u")) + POLY_SPACE
 RING_GAP = 1.0     # array bounding box to the inner edge of the tie ring
 RING_WIDTH = 1.0
 ACTIV_GAP = 0.4    # side bars to the top and bottom bars, so the pSD gap clears pSD.b
+M1_SPACE = 0.22    # M1.e beside the 1 um ring
+FILL_MARGIN = 1.0
+NOFILL = [(5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
+ACTIV_NOFILL = (1, 23)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -43,7 +61,7 @@ def head(column, box):
 # SEGMENTS AND DUMMIES
 # One PCell variant for all ten columns, all in R0, so every segment sees the
 # same neighbours and the same etch. Columns 0 and 9 are the dummies.
-segment = layout.create_cell("rppd", "SG13_dev", {"w": "2u", "l": "19.08u", "b": "0"})
+segment = layout.create_cell("rppd", "SG13_dev", {key: SEGMENT[key] for key in ("w", "l", "b")})
 heads = [polygon.bbox().to_dtype(layout.dbu) for polygon in pya.Region(segment.begin_shapes_rec(metal1)).merged().each()]
 bottom_head, top_head = sorted(heads, key=lambda box: box.bottom)
 for column in range(COLUMNS):
@@ -81,9 +99,31 @@ for box in (bottom_head, top_head):
     far = head(COLUMNS - 1, box)
     metal(far.left, far.bottom, inner.right, far.top)
 
+# TERMINAL PADS
+# TOP and BOT grow up to the ring, so the core can land a current path and a
+# separate sense tap on TOP, and a wide return on BOT.
+terminals = {}
+for name, column in (("TOP", 1), ("BOT", 8)):
+    box = head(column, top_head)
+    terminals[name] = pya.DBox(box.left, box.bottom, box.right, inner.top - M1_SPACE)
+    metal(*[getattr(terminals[name], side) for side in ("left", "bottom", "right", "top")])
+
+# FILL EXCLUSION
+# Magic reads Activ.nofill as an obstruction on its active plane, where poly
+# and the rppd bodies lie too, and paints it over them. The Activ exclusion
+# therefore leaves out GatPoly and PolyRes; the kit's 3.4 um Activ tiles
+# cannot fit in those openings.
+keepout = array.enlarged(FILL_MARGIN, FILL_MARGIN)
+for number in NOFILL:
+    top.shapes(layout.layer(*number)).insert(keepout)
+poly = pya.Region()
+for number in ((5, 0), (128, 0)):
+    poly += pya.Region(top.begin_shapes_rec(layout.layer(*number)))
+top.shapes(layout.layer(*ACTIV_NOFILL)).insert(pya.Region(keepout.to_itype(layout.dbu)) - poly)
+
 # PORTS
-label("TOP", head(1, top_head))
-label("BOT", head(8, top_head))
+label("TOP", terminals["TOP"])
+label("BOT", terminals["BOT"])
 label("VSS", pya.DBox(outer.left, outer.bottom, outer.right, inner.bottom))
 
 # ORIGIN AT THE LOWER LEFT CORNER
