@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pya
@@ -20,8 +21,32 @@ VIA1 = (19, 0)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 
-UNIT_PITCH = 44.0     # array column pitch, set by two 83.6 um resistors end to end
+GATPOLY_NOFILL = (5, 23)
+NO_METAL_FILL = (160, 0)
+GATPOLY_NOFILL_MAX = 400.0   # GFil.i, largest side of a GatPoly:nofill shape
+SLIT = 0.6
+FILL_MARGIN = 1.0
+
+
+def sizes(instance):
+    """The parameters of one device of the cell's netlist, as the PCells take them."""
+    with open(os.path.join(ROOT, "cells", "vic_mirror.spice")) as netlist:
+        for line in netlist:
+            words = line.split()
+            if words and words[0] == instance:
+                return dict(re.findall(r"(\w+)=(\S+)", line.split("$")[0]))
+    raise RuntimeError(f"no {instance} in cells/vic_mirror.spice")
+
+
+def microns(value):
+    return float(value.rstrip("u"))
+
+
+UNIT = sizes("xms1")
+UNIT_RESISTOR = sizes("xrs1")
+FINGER = microns(UNIT["w"]) / int(UNIT["ng"])   # height of the unit's Activ
 STAGGER = 2.0         # shift between the two resistor lines of a band
+END_SPACE = 1.18      # between the resistor ends of neighbouring blocks
 CELL_WIDTH = 486.0
 
 layout = pya.Layout()
@@ -138,7 +163,7 @@ def drain_vias(device, indices, y1, y2):
 
 def resistor(x, y, w, l):
     """A horizontal rppd with its body from x to x + l and from y to y + w; returns its left and right heads."""
-    cell = pcell("rppd", w=f"{w}u", l=f"{l}u", b="0")
+    cell = pcell("rppd", w=f"{w:g}u", l=f"{l:g}u", b="0")
     trans = pya.DTrans(1, False, x + l, y)
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     heads = sorted((trans * box for box in boxes(cell, METAL1)), key=lambda box: box.left)
@@ -169,8 +194,11 @@ TIE_ROW = 14.8
 NMOS_BOTTOM = 17.0
 CHANNEL_BOTTOM = 22.5
 TRACK_SPACE = 0.45
-TRACK_WIDTHS = [("VSS", 1.2), ("od", 0.6), ("sd", 0.6), ("PDB", 1.0), ("PD", 1.0), ("IB", 1.0), ("ng", 0.5),
-                ("pg", 0.5), ("gc", 0.5), ("r1", 0.5), ("sb", 0.5), ("na", 0.5), ("vc", 0.5), ("G", 0.6)]
+# sd and od each run between two VSS shields of their own width.
+SHIELDS = ("VSS", "VSS 2", "VSS 3")
+TRACK_WIDTHS = [("VSS", 0.6), ("od", 0.6), ("VSS 2", 0.6), ("sd", 0.6), ("VSS 3", 0.6), ("PDB", 1.0), ("PD", 1.0),
+                ("IB", 1.0), ("ng", 0.5), ("pg", 0.5), ("gc", 0.5), ("r1", 0.5), ("sb", 0.5), ("na", 0.5),
+                ("vc", 0.5), ("G", 0.6)]
 tracks = {}
 y = CHANNEL_BOTTOM
 for net, width in TRACK_WIDTHS:
@@ -193,8 +221,8 @@ UPPER_WELL_BOTTOM = BAND2_L + 2.0 + 1.9
 ROW2_TAP = UPPER_WELL_BOTTOM + 0.7
 ROW2_STRAP = (ROW2_TAP + 1.25, ROW2_TAP + 2.0)
 ROW2 = ROW2_STRAP[1] + 0.425
-ROW1 = ROW2 + 9.375 + 2.4
-ROW1_STRAP = (ROW1 + 9.375 + 0.425, ROW1 + 9.375 + 1.225)
+ROW1 = ROW2 + FINGER + 2.4
+ROW1_STRAP = (ROW1 + FINGER + 0.425, ROW1 + FINGER + 1.225)
 ROW1_TAP = ROW1_STRAP[1] + 0.5
 UPPER_WELL_TOP = ROW1_TAP + 1.7
 BAND1_L = UPPER_WELL_TOP + 1.9
@@ -203,11 +231,13 @@ VDD_RAIL = (BAND1_U + 3.7, BAND1_U + 6.7)
 CELL_HEIGHT = VDD_RAIL[1]
 
 # LEFT EDGE
-# The six signal pins sit on the left edge. G comes down from the array on
-# Metal1 at x = 0.3 to 0.9, and sd and od on Metal1 just inside it.
-G_DOWN = (0.3, 0.9)
-SD_DOWN = (2.0, 2.6)
-OD_DOWN = (3.4, 4.0)
+# The six signal pins sit on the left edge. sd and od come down from the
+# array on Metal1 verticals near the edge, each between two VDD shields, and
+# G comes down just inside them.
+LEFT_SHIELDS = [(0.3, 0.6), (2.0, 2.3), (3.7, 4.0)]
+SD_DOWN = (1.0, 1.6)
+OD_DOWN = (2.7, 3.3)
+G_DOWN = (4.5, 5.1)
 channel = {net: [] for net in tracks}
 
 
@@ -223,24 +253,31 @@ def drop(net, x, y_from, width=0.26):
 
 # MAIN ARRAY
 # Two rows of ten columns, a dummy at each end of each row. MS is A and MO is
-# B: ABBA ABBA over BAAB BAAB gives both the same centroid in x and y.
+# B: ABBA ABBA over BAAB BAAB gives both the same centroid in x and y. A pair
+# of columns spans its two staggered source resistors end to end.
 ROW_PATTERNS = ("DABBAABBAD", "DBAABBAABD")
 ARRAY_X = 7.0
 DRAIN_NET = {"A": "sd", "B": "od"}
+unit_resistor = pcell("rppd", w=UNIT_RESISTOR["w"], l=UNIT_RESISTOR["l"], b="0")
+HEAD_REACH = max(box.center().y for box in boxes(unit_resistor, METAL1)) - microns(UNIT_RESISTOR["l"])
+UNIT_PITCH = (STAGGER + unit_resistor.dbbox().height() + END_SPACE) / 2
 rows = []
 for row, pattern in enumerate(ROW_PATTERNS):
     y_activ = ROW1 if row == 0 else ROW2
     units = []
     for column, kind in enumerate(pattern):
-        unit = mos("pmosHV", ARRAY_X + column * UNIT_PITCH, y_activ, w="75u", l="4u", ng="8")
+        unit = mos("pmosHV", ARRAY_X + column * UNIT_PITCH, y_activ, w=UNIT["w"], l=UNIT["l"], ng=UNIT["ng"])
         unit.kind = kind
         units.append(unit)
     rows.append(units)
 array_right = rows[0][-1].activ.right
 
-# sd runs nearer the gate bus and od nearer the source straps, in both rows
-row_tracks = {0: {"sd": (ROW1 + 1.0, ROW1 + 2.6), "od": (ROW1 + 6.8, ROW1 + 8.4)},
-              1: {"sd": (ROW2 + 9.375 - 2.6, ROW2 + 9.375 - 1.0), "od": (ROW2 + 9.375 - 8.4, ROW2 + 9.375 - 6.8)}}
+# Each drain line runs nearer the gate bus in one row and nearer the source
+# straps in the other, so sd and od see the gate alike.
+NEAR_BUS, NEAR_STRAPS = (1.0, 2.6), (6.8, 8.4)
+row_tracks = {0: {"sd": (ROW1 + NEAR_BUS[0], ROW1 + NEAR_BUS[1]), "od": (ROW1 + NEAR_STRAPS[0], ROW1 + NEAR_STRAPS[1])},
+              1: {"od": (ROW2 + FINGER - NEAR_BUS[1], ROW2 + FINGER - NEAR_BUS[0]),
+                  "sd": (ROW2 + FINGER - NEAR_STRAPS[1], ROW2 + FINGER - NEAR_STRAPS[0])}}
 
 # GATE BUS
 # Both rows turn their gate bars to the middle, where one Metal1 strip joins
@@ -257,10 +294,11 @@ for column in (0, 9):
 g_bus = pya.DBox(0.0, middle_low + 0.03, rows[0][8].activ.right, middle_high - 0.03)
 shape(METAL2, g_bus.left, g_bus.bottom, g_bus.right, g_bus.top)
 via_row(rows[0][1].activ.left, rows[0][8].activ.right, g_bus.center().y)
-via1(0.6, g_bus.center().y)
+g_x = sum(G_DOWN) / 2
+via1(g_x, g_bus.center().y)
 vertical("G", G_DOWN[0], G_DOWN[1], g_bus.top, tracks["G"][0] - 0.2)
-via1(0.6, sum(tracks["G"]) / 2)
-channel["G"].append(0.6)
+via1(g_x, sum(tracks["G"]) / 2)
+channel["G"].append(g_x)
 g_pin = pya.DBox(0.0, g_bus.bottom, 1.2, g_bus.top)
 
 # DRAIN TRACKS
@@ -279,6 +317,7 @@ for row, units in enumerate(rows):
 # shifted left by STAGGER, so both source heads meet in the gap between the
 # pair and every head reaches its own side without crossing a resistor body.
 bands = {0: (BAND1_L, BAND1_U), 1: (BAND2_L, BAND2_U)}
+array_resistors = []
 straps = {0: ROW1_STRAP, 1: ROW2_STRAP}
 tap_rows = {0: ROW1_TAP, 1: ROW2_TAP}
 outer_vdd = {}
@@ -294,9 +333,12 @@ for row, units in enumerate(rows):
         via_row(box.left + 0.3, box.right - 0.3, box.center().y, pitch=1.0)
     for block in range(5):
         left_unit, right_unit = units[2 * block], units[2 * block + 1]
-        gap = left_unit.activ.left + 40.95
-        outer_left, outer_right = resistor(gap - STAGGER, outer_line, 2, 83.6)
-        inner_left, inner_right = resistor(gap, inner_line, 2, 83.6)
+        heads_meet = (left_unit.activ.right + right_unit.activ.left) / 2
+        gap = heads_meet + STAGGER / 2 + HEAD_REACH
+        width, length = microns(UNIT_RESISTOR["w"]), microns(UNIT_RESISTOR["l"])
+        outer_left, outer_right = resistor(gap - STAGGER, outer_line, width, length)
+        inner_left, inner_right = resistor(gap, inner_line, width, length)
+        array_resistors += [outer_left, outer_right, inner_left, inner_right]
         for unit, head in ((left_unit, outer_left), (right_unit, inner_left)):
             indices = range(9) if unit.kind == "D" else (0, 2, 4, 6, 8)
             box = strap(unit, indices, strap_low, strap_high, reach=(head.left, head.right))
@@ -334,6 +376,11 @@ for net, (x1, x2) in (("sd", SD_DOWN), ("od", OD_DOWN)):
     vertical(net, x1, x2, sum(row_tracks[0][net]) / 2 + 0.3, tracks[net][0])
     via1((x1 + x2) / 2, sum(tracks[net]) / 2)
     channel[net].append((x1 + x2) / 2)
+shield_top = max(sum(row_tracks[0][net]) / 2 + 0.3 for net in ("sd", "od"))
+shield_bottom = min(tracks[net][0] for net in ("sd", "od"))
+for x1, x2 in LEFT_SHIELDS:
+    vertical("VDD", x1, x2, shield_bottom, shield_top)
+    via1((x1 + x2) / 2, sum(LOWER_VDD) / 2)
 
 # CASCODES
 # MSC and MOC side by side in the same orientation, each with its source
@@ -348,6 +395,13 @@ for net, line in (("sd", SD_LINE), ("od", OD_LINE)):
     x1 = (SD_DOWN if net == "sd" else OD_DOWN)[0]
     shape(METAL2, x1, line[0], cascode_right, line[1])
     via1(x1 + 0.3, sum(line) / 2)
+
+# A VDD line between the OUT track and the sd line keeps IOUT off sd, as the
+# sd line keeps XD off od.
+shield_y = (OUT_TRACK[1] + SD_LINE[0]) / 2
+shape(METAL2, LEFT_SHIELDS[0][0], shield_y - 0.3, cascode_right, shield_y + 0.3)
+for x1, x2 in LEFT_SHIELDS:
+    via1((x1 + x2) / 2, shield_y)
 for drain, device in cascodes.items():
     source_line = SD_LINE if drain == "XD" else OD_LINE
     drain_vias(device, range(1, 51, 2), *(XD_TRACK if drain == "XD" else OUT_TRACK))
@@ -441,7 +495,7 @@ shape(METAL2, 468.0, pmos_vdd[0], 472.0, LOWER_VDD[1])
 lower_well = pya.DBox(6.5, LOWER_WELL[0], 435.5, LOWER_WELL[1])
 shape(NWELL, lower_well.left, lower_well.bottom, lower_well.right, lower_well.top)
 shape(THICK_OXIDE, lower_well.left, lower_well.bottom, lower_well.right, lower_well.top)
-shape(METAL2, 7.0, LOWER_VDD[0], CELL_WIDTH - 1.0, LOWER_VDD[1])
+shape(METAL2, LEFT_SHIELDS[0][0] - 0.1, LOWER_VDD[0], CELL_WIDTH - 1.0, LOWER_VDD[1])
 
 # PEDESTAL BANK AND SINKS
 # Seven 390 um lines in a staircase, so that every left head reaches the VSS
@@ -523,8 +577,9 @@ for x1, x2 in tie_pieces:
     box = ptap(x1, x2, TIE_ROW)
     via_row(box.left + 0.3, box.right - 0.3, box.center().y, pitch=1.0)
 shape(METAL2, BANK_X + 1.0, TIE_ROW - 0.1, 482.0, TIE_ROW + 1.1)
-shape(METAL2, 479.0, VSS_RAIL[1] - 0.5, 482.0, tracks["VSS"][1])
-channel["VSS"].append(480.5)
+shape(METAL2, 479.0, VSS_RAIL[1] - 0.5, 482.0, tracks[SHIELDS[-1]][1])
+for net in SHIELDS:
+    channel[net] += [LEFT_SHIELDS[0][0] + 0.3, 480.5]
 nmos_box = pya.DBox(BANK_X, TIE_ROW - 0.3, 480.0, NMOS_BOTTOM + 5.2)
 shape(THICK_OXIDE, nmos_box.left, nmos_box.bottom, nmos_box.right, nmos_box.top)
 
@@ -551,6 +606,27 @@ label("VSS", vss_rail)
 label("VDD", vdd_rail)
 for name, box in pins.items():
     label(name, box)
+
+# FILL EXCLUSION
+# Over the MS and MO array and its source resistors. The kit's filler keeps
+# Activ and GatPoly tiles out of GatPoly:nofill, and metal tiles on every
+# level out of NoMetFiller. Magic reads the nofill purposes of Activ and the
+# metals as obstructions and loses the wiring capacitance over them, so those
+# are not drawn. GatPoly:nofill may be no longer than 400 um (GFil.i), so it
+# is split at the array's centre, where the slit is too narrow for any tile.
+keepout = pya.DBox()
+for units in rows:
+    for unit in units:
+        keepout += unit.activ
+for head in array_resistors:
+    keepout += head
+keepout = keepout.enlarged(FILL_MARGIN, FILL_MARGIN)
+shape(NO_METAL_FILL, keepout.left, keepout.bottom, keepout.right, keepout.top)
+pieces = 2 if keepout.width() > GATPOLY_NOFILL_MAX else 1
+for piece in range(pieces):
+    x1 = keepout.left + piece * (keepout.width() / pieces + SLIT / 2)
+    x2 = keepout.left + (piece + 1) * keepout.width() / pieces - (SLIT / 2 if piece + 1 < pieces else 0)
+    shape(GATPOLY_NOFILL, x1, keepout.bottom, x2, keepout.top)
 
 # VERTICAL CLEARANCE
 for index, (net, x1, x2, y1, y2) in enumerate(verticals):

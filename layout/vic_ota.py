@@ -2,6 +2,7 @@ import collections
 import functools
 import math
 import os
+import re
 import sys
 
 import pya
@@ -20,6 +21,25 @@ GRID = 0.5         # straps and resistor heads end on this grid
 WIRE = 0.3         # Metal1 and Metal2 wiring
 CUT = 0.19         # Via1
 FINGER_GAP = 0.38  # poly pitch is l + 0.38 in the MOS PCells
+FILL_MARGIN = 1.0
+GATPOLY_NOFILL = (5, 23)
+NO_METAL_FILL = (160, 0)
+
+
+def sizes(instance):
+    """The parameters of one device of the cell's netlist, in um or as counts."""
+    with open(os.path.join(ROOT, "cells", "vic_ota.spice")) as netlist:
+        for line in netlist:
+            words = line.split()
+            if words and words[0] == instance:
+                found = re.findall(r"(\w+)=([\d.]+)u?\b", line.split(";")[0].split("$")[0])
+                return {key: float(value) for key, value in found}
+    raise RuntimeError(f"no {instance} in cells/vic_ota.spice")
+
+
+PAIR = sizes("xma")
+DEGENERATION = sizes("xra1")
+RES_Y = 12.78      # lower end of the resistor bodies
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -103,10 +123,13 @@ def mos(kind, w, l, ng, x, row, low, high, gate, mirror=False):
 
 # RESISTORS
 # The upper head is stretched onto the grid.
+def head_y(l, y):
+    return math.ceil((y + l + 0.28) / GRID - 1e-6) * GRID
+
+
 def rppd(l, x, y):
     place(pcell("rppd", w=1.0, l=l, b=0), pya.DTrans(x, y))
-    head = math.ceil((y + l + 0.28) / GRID - 1e-6) * GRID
-    draw("Metal1", pya.DBox(x + 0.02, y + l + 0.13, x + 0.98, head + 0.15))
+    draw("Metal1", pya.DBox(x + 0.02, y + l + 0.13, x + 0.98, head_y(l, y) + 0.15))
 
 
 # WIRING
@@ -143,13 +166,29 @@ for name, y in (("VSS", RAIL / 2), ("VDD", HEIGHT - RAIL / 2)):
 # pair is drawn as four single-finger islands in the order A B B A, mirrored
 # about the centre, which LVS merges back into xma and xmbb. The resistors are
 # xra1 xrb1 xrb2 xra2 between two dummies.
-place(pcell("ntap1", w=1.0, l=128.0), pya.DTrans(1.5, 5.0))
-a1, b1, b2, a2 = [mos("p", 2.0, 1.0, 1, x, 4.5, source, drain, gate, mirror=mirror)
+DEG_HEAD = head_y(DEGENERATION["l"], RES_Y)
+DEG_X = [4.0 + 2.0 * k for k in range(6)]
+place(pcell("ntap1", w=1.0, l=DEG_HEAD - 0.5 - 5.0), pya.DTrans(1.5, 5.0))
+island = PAIR["w"] / PAIR["ng"]
+a1, b1, b2, a2 = [mos("p", island, PAIR["l"], 1, x, 4.5, source, drain, gate, mirror=mirror)
                   for x, gate, source, drain, mirror in ((4.0, "INP", "sa", "fa", False), (6.5, "zref", "sb", "fb", False),
                                                          (9.0, "zref", "sb", "fb", True), (11.5, "INP", "sa", "fa", True))]
-for x in (4, 6, 8, 10, 12, 14):
-    rppd(120.0, x, 12.78)
-draw("NWell", pya.DBox(0.5, 3.5, 16.5, 134.5))
+for x in DEG_X:
+    rppd(DEGENERATION["l"], x, RES_Y)
+draw("NWell", pya.DBox(0.5, 3.5, 16.5, DEG_HEAD + 1.0))
+
+# FILL EXCLUSION
+# Over the input pair and its degeneration resistors. The kit's filler keeps
+# Activ and GatPoly tiles out of GatPoly:nofill, and metal tiles on every
+# level out of NoMetFiller. Magic reads the nofill purposes of Activ and the
+# metals as obstructions and loses the wiring capacitance over them, so those
+# are not drawn.
+keepout = pya.DBox(a1.left, a1.low, a2.right, a1.gate)
+for x in DEG_X:
+    keepout += pcell("rppd", w=1.0, l=DEGENERATION["l"], b=0).dbbox().moved(x, RES_Y)
+keepout = keepout.enlarged(FILL_MARGIN, FILL_MARGIN)
+for number in (GATPOLY_NOFILL, NO_METAL_FILL):
+    top.shapes(layout.layer(*number)).insert(keepout)
 
 # RZ AND THE Z REFERENCE RESISTOR
 rppd(97.5, 19.0, 12.78)  # xrz1, INP to rz
@@ -253,15 +292,15 @@ column(37.6, xmzh.low, xmch.high)
 # VDD
 # The dummies of the resistor array are shorted onto VDD, the far one by a
 # strap beside the array, which keeps metal off the resistor bodies.
-drop(2.0, 132.8, 138.2)
+drop(2.0, DEG_HEAD - 0.7, 138.2)
 track(138.2, 2.0, 15.75)
 for x in (2.0, 4.5, 7.0, 9.5, 12.0, 14.5):
     column(x, 138.2)
 track(12.5, 2.0, 4.5)
-drop(4.5, 133.3, 138.2)
+drop(4.5, DEG_HEAD - 0.2, 138.2)
 drop(15.75, 12.5, 138.2)
 track(12.5, 14.5, 15.75)
-track(133.3, 14.5, 15.75)
+track(DEG_HEAD - 0.2, 14.5, 15.75)
 for device in (xmpcl, xmpcb, xsp1, xsp2, xsp3, xsp4):
     drop(device.left + 0.15, 75.5, device.low)
 for device in (xmta, xmtb, xsp0):
@@ -284,10 +323,10 @@ column(12.5, a2.low, 12.5)
 column(10.5, b2.low, 12.5)
 
 # SERIES STRAPS
-track(133.3, 8.5, 10.5)
-track(134.3, 6.5, 12.5)
-drop(6.5, 133.3, 134.3)
-drop(12.5, 133.3, 134.3)
+track(DEG_HEAD - 0.2, 8.5, 10.5)
+track(DEG_HEAD + 0.8, 6.5, 12.5)
+drop(6.5, DEG_HEAD - 0.2, DEG_HEAD + 0.8)
+drop(12.5, DEG_HEAD - 0.2, DEG_HEAD + 0.8)
 track(110.8, 19.5, 21.5)
 
 # LOWER CHANNEL

@@ -31,8 +31,8 @@ RING_WIDTH = 1.0
 ACTIV_GAP = 0.4    # side bars to the top and bottom bars, so the pSD gap clears pSD.b
 M1_SPACE = 0.22    # M1.e beside the 1 um ring
 FILL_MARGIN = 1.0
-NOFILL = [(5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
-ACTIV_NOFILL = (1, 23)
+GATPOLY_NOFILL = (5, 23)
+NO_METAL_FILL = (160, 0)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -109,17 +109,13 @@ for name, column in (("TOP", 1), ("BOT", 8)):
     metal(*[getattr(terminals[name], side) for side in ("left", "bottom", "right", "top")])
 
 # FILL EXCLUSION
-# Magic reads Activ.nofill as an obstruction on its active plane, where poly
-# and the rppd bodies lie too, and paints it over them. The Activ exclusion
-# therefore leaves out GatPoly and PolyRes; the kit's 3.4 um Activ tiles
-# cannot fit in those openings.
+# The kit's filler keeps Activ and GatPoly tiles out of GatPoly:nofill, and
+# metal tiles on every level out of NoMetFiller. Magic reads the nofill
+# purposes of Activ and the metals as obstructions and loses the wiring
+# capacitance over them, so those are not drawn.
 keepout = array.enlarged(FILL_MARGIN, FILL_MARGIN)
-for number in NOFILL:
+for number in (GATPOLY_NOFILL, NO_METAL_FILL):
     top.shapes(layout.layer(*number)).insert(keepout)
-poly = pya.Region()
-for number in ((5, 0), (128, 0)):
-    poly += pya.Region(top.begin_shapes_rec(layout.layer(*number)))
-top.shapes(layout.layer(*ACTIV_NOFILL)).insert(pya.Region(keepout.to_itype(layout.dbu)) - poly)
 
 # PORTS
 label("TOP", terminals["TOP"])
