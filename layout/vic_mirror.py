@@ -44,7 +44,9 @@ def microns(value):
 
 UNIT = sizes("xms1")
 UNIT_RESISTOR = sizes("xrs1")
+CASCODE = sizes("xmsc")
 FINGER = microns(UNIT["w"]) / int(UNIT["ng"])   # height of the unit's Activ
+CASCODE_FINGER = microns(CASCODE["w"]) / int(CASCODE["ng"])
 STAGGER = 2.0         # shift between the two resistor lines of a band
 END_SPACE = 1.18      # between the resistor ends of neighbouring blocks
 CELL_WIDTH = 486.0
@@ -204,10 +206,10 @@ y = CHANNEL_BOTTOM
 for net, width in TRACK_WIDTHS:
     tracks[net] = (y, y + width)
     y += width + TRACK_SPACE
-PMOS_BOTTOM = 40.5
-CASCODE_TOP = PMOS_BOTTOM + 10.0
+PMOS_BOTTOM = tracks["G"][1] + 1.15     # clears the gate bars under the PMOS row
+CASCODE_TOP = PMOS_BOTTOM + CASCODE_FINGER
 XD_TRACK = (PMOS_BOTTOM + 1.7, PMOS_BOTTOM + 3.3)
-OUT_TRACK = (PMOS_BOTTOM + 6.7, PMOS_BOTTOM + 8.3)
+OUT_TRACK = (CASCODE_TOP - 3.3, CASCODE_TOP - 1.7)
 CASCODE_STRAP = (CASCODE_TOP + 0.425, CASCODE_TOP + 2.8)
 SD_LINE = (CASCODE_TOP + 0.5, CASCODE_TOP + 1.3)
 OD_LINE = (CASCODE_TOP + 1.9, CASCODE_TOP + 2.7)
@@ -309,7 +311,7 @@ for row, units in enumerate(rows):
         via1((SD_DOWN if net == "sd" else OD_DOWN)[0] + 0.3, (low + high) / 2)
     for unit in units:
         if unit.kind != "D":
-            drain_vias(unit, (1, 3, 5, 7), *row_tracks[row][DRAIN_NET[unit.kind]])
+            drain_vias(unit, range(1, len(unit.columns), 2), *row_tracks[row][DRAIN_NET[unit.kind]])
 
 # SOURCE STRAPS, TIES AND RESISTOR BANDS
 # Each pair of columns shares a block of two resistor lines. The upper line
@@ -340,7 +342,7 @@ for row, units in enumerate(rows):
         inner_left, inner_right = resistor(gap, inner_line, width, length)
         array_resistors += [outer_left, outer_right, inner_left, inner_right]
         for unit, head in ((left_unit, outer_left), (right_unit, inner_left)):
-            indices = range(9) if unit.kind == "D" else (0, 2, 4, 6, 8)
+            indices = range(len(unit.columns)) if unit.kind == "D" else range(0, len(unit.columns), 2)
             box = strap(unit, indices, strap_low, strap_high, reach=(head.left, head.right))
             vertical(f"ss {row} {units.index(unit)}", head.left, head.right, head.center().y, box.center().y)
         for head in (outer_right, inner_right):
@@ -386,8 +388,10 @@ for x1, x2 in LEFT_SHIELDS:
 # MSC and MOC side by side in the same orientation, each with its source
 # strap under both sd and od lines and its drains under both XD and OUT
 # tracks, so that only the vias differ.
-cascodes = {"XD": mos("pmosHV", 8.0, PMOS_BOTTOM, w="500u", l="1u", ng="50"),
-            "OUT": mos("pmosHV", 151.0, PMOS_BOTTOM, w="500u", l="1u", ng="50")}
+CASCODE_GAP = 4.0
+cascodes = {"XD": mos("pmosHV", ARRAY_X + 1.0, PMOS_BOTTOM, w=CASCODE["w"], l=CASCODE["l"], ng=CASCODE["ng"])}
+cascodes["OUT"] = mos("pmosHV", cascodes["XD"].activ.right + CASCODE_GAP, PMOS_BOTTOM,
+                      w=CASCODE["w"], l=CASCODE["l"], ng=CASCODE["ng"])
 cascode_right = cascodes["OUT"].activ.right
 for net, line in (("XD", XD_TRACK), ("OUT", OUT_TRACK)):
     shape(METAL2, 0.0, line[0], cascode_right, line[1])
@@ -404,8 +408,9 @@ for x1, x2 in LEFT_SHIELDS:
     via1((x1 + x2) / 2, shield_y)
 for drain, device in cascodes.items():
     source_line = SD_LINE if drain == "XD" else OD_LINE
-    drain_vias(device, range(1, 51, 2), *(XD_TRACK if drain == "XD" else OUT_TRACK))
-    box = strap(device, range(0, 51, 2), *CASCODE_STRAP)
+    columns = len(device.columns)
+    drain_vias(device, range(1, columns, 2), *(XD_TRACK if drain == "XD" else OUT_TRACK))
+    box = strap(device, range(0, columns, 2), *CASCODE_STRAP)
     via_row(box.left + 0.5, box.right - 0.5, sum(source_line) / 2, pitch=1.38)
     bar = gate_bar(device, "below")
     drop("vc", device.activ.left + 1.0, bar.top)
