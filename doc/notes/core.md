@@ -54,16 +54,16 @@ The matched drain nodes of MS (sd) and MO (od) leave the array on Metal1 vertica
 
 | Net | Before, to sd (fF) | Before, to od (fF) | After, to sd (fF) | After, to od (fF) |
 |---|---|---|---|---|
-| GM | 93.04 | 66.49 | 79.15 | 78.92 |
-| PDB | 41.03 | 0.11 | under 1 | under 1 |
-| VDD | 61.01 | 79.87 | 86.81 | 77.45 |
-| VSS | 17.12 | 35.82 | 112.67 | 112.40 |
-| sd to od | 91.11 | | 44.24 | |
+| GM | 93.04 | 66.49 | 79.15 | 78.99 |
+| PDB | 41.03 | 0.11 | 0.11 | 0.08 |
+| VDD | 61.01 | 79.87 | 81.15 | 74.70 |
+| VSS | 17.12 | 35.82 | 112.61 | 111.17 |
+| sd to od | 91.11 | | 39.31 | |
 | vc | 18.93 | 17.11 | 17.87 | 17.07 |
-| XN | 17.33 | 3.07 | 17.19 | 3.04 |
-| IOUT | 7.60 | 17.35 | 3.22 | 17.18 |
+| XN | 17.33 | 3.07 | 17.19 | 3.03 |
+| IOUT | 7.60 | 17.35 | 3.21 | 17.18 |
 
-- Only quiet nets now differ by more than 1 fF between the two. XN to sd and IOUT to od are each cascode's own drain over its source, and are equal.
+- Only the supplies now differ by more than 1 fF between the two. XN to sd and IOUT to od are each cascode's own drain over its source, and are equal.
 - At wake-up PDB swings 3.3 V, which pushed about 135 fC into sd alone before. It now runs above a VSS shield.
 
 ## Fill exclusion
@@ -71,8 +71,8 @@ The matched drain nodes of MS (sd) and MO (od) leave the array on Metal1 vertica
 The chip's fill must stay out of the matched arrays (design review row M8). Each cell draws one rectangle, the array's bounding box grown by 1 µm, on GatPoly:nofill (5/23) and on NoMetFiller (160/0): the MS and MO array with its source resistors in vic_mirror, the input pair with its degeneration resistors in vic_ota, and the whole resistor in vic_rconv. The conveyor's arrays are drawn in vic_ccii with the same rule.
 
 - The kit's filler places Activ and GatPoly tiles only outside both the Activ and the GatPoly exclusion, so GatPoly:nofill keeps out both. NoMetFiller keeps out the metal tiles on Metal1 to Metal5, TopMetal1 and TopMetal2.
-- The nofill purposes of Activ and of the metals are not drawn. Magic reads them as obstructions on the planes of the active area and of each metal and drops the capacitance over them: with all nine nofill layers the core's extracted wiring fell from 4851.7 fF to 4169.2 fF (Activ and GatPoly alone 4649.0 fF, the metals alone 4374.4 fF). Activ:nofill also paints over poly and the rppd bodies, and LVS then loses the resistors.
-- GatPoly:nofill costs 5.8 fF of extracted wiring (4845.9 fF against 4851.7 fF), 7.1 fF of it on GM (920.1 fF against 927.2 fF). NoMetFiller costs nothing.
+- The nofill purposes of Activ and of the metals are not drawn. Magic reads them as obstructions on the planes of the active area and of each metal and drops the capacitance over them: on an earlier build of this change, with all nine nofill layers the core's extracted wiring fell from 4851.7 fF to 4169.2 fF (Activ and GatPoly alone 4649.0 fF, the metals alone 4374.4 fF). Activ:nofill also paints over poly and the rppd bodies, and LVS then loses the resistors.
+- GatPoly:nofill costs 5.7 fF of extracted wiring (4838.2 fF against 4844.0 fF with the exclusion removed from a copy of the GDS), 7.1 fF of it on GM (920.4 fF against 927.4 fF). NoMetFiller alone changed no figure.
 - A GatPoly:nofill shape may be at most 400 µm long (GFil.i). The mirror's is split at the array's centre by a 0.6 µm slit, which no tile fits.
 
 ## Densities
@@ -81,10 +81,10 @@ Densities of the core over its bounding box, with the layers formed as the kit's
 
 | Layer | Core (%) | Chip limits (%) | Rules |
 |---|---|---|---|
-| Activ | 10.65 | 35 to 55 global, 25 to 65 in any 800 µm by 800 µm window | AFil.g, AFil.g1, AFil.g2, AFil.g3 |
+| Activ | 10.59 | 35 to 55 global, 25 to 65 in any 800 µm by 800 µm window | AFil.g, AFil.g1, AFil.g2, AFil.g3 |
 | GatPoly | 8.75 | at least 15 global | GFil.g |
-| Metal1 | 4.90 | 35 to 60 global, 25 to 75 in any window | M1.j, M1.k, MFil.h, MFil.k |
-| Metal2 | 12.78 | as Metal1 | Mn.j, Mn.k, MFil.h, MFil.k |
+| Metal1 | 4.85 | 35 to 60 global, 25 to 75 in any window | M1.j, M1.k, MFil.h, MFil.k |
+| Metal2 | 12.48 | as Metal1 | Mn.j, Mn.k, MFil.h, MFil.k |
 | Metal3 | 2.29 | as Metal1 | Mn.j, Mn.k, MFil.h, MFil.k |
 | Metal4 | 3.40 | as Metal1 | Mn.j, Mn.k, MFil.h, MFil.k |
 | Metal5 | 10.47 | as Metal1 | Mn.j, Mn.k, MFil.h, MFil.k |
@@ -94,7 +94,23 @@ The limits come from SG13G2 Layout Rules, Sections 5.6, 5.9, 5.16, 5.17, 5.18, 5
 
 ## Results
 
-`signoff run signoff/vic_core.toml` ended in SIGNOFF PASS, with DRC, LVS and extraction clean and the func row within its limit at every corner: 0.0068% (tt), 0.0114% (slow), 0.0025% (slow_cold) and 0.0376% (fast) of full scale. `python3 -m artivo.rules build/gds/*.gds` passes.
+`signoff run signoff/vic_core.toml` ended in SIGNOFF PASS, with DRC, LVS (184 devices and 14 ports) and extraction clean and the func row within its limit at every corner: 0.0068% (tt), 0.0114% (slow), 0.0025% (slow_cold) and 0.0376% (fast) of full scale. `python3 -m artivo.rules build/gds/*.gds` passes.
+
+The macro's rows on this core come from `signoff sim signoff/vic.toml BENCH --corner C`, with the core extracted and vic_bias as a schematic:
+
+| Row | Run | Figure | Limit |
+|---|---|---|---|
+| gm | fast, `--at vout=2.5` | 0.1087% | 1% |
+| gm_mc, 30 samples | fast, `--at vout=2.5` | 0.283% | 1% |
+| gm | tt, `--at vout=2.5` | 0.0089% | 1% |
+| gm_mc, 30 samples | tt, `--at vout=2.5` | 0.163% | 1% |
+| func | tt | 0.0068% | 2% |
+| pm | fast, `--at vin=1.1 --at vout=2.5` | 57.01 deg | 55 deg |
+| buffer_pm | fast, `--at vin=1.1 --at vout=2.5` | 62.70 deg (gain margin 5.77 dB) | 55 deg |
+| thd | slow | -64.02 dBc | -60 dBc |
+| wake | slow_cold | 2.52 us, peak 1.256 times the final value | 5 us |
+
+The gm row reads R between the join of XN and XS and RGND, so the sensed resistor now excludes the x wiring. On an earlier build of this change, with the same nominal gm of 0.1087% at fast, gm_mc was 0.297% there. We did not trace which samples moved.
 
 ## Not run
 
