@@ -105,8 +105,8 @@ for box in (bottom_head, top_head):
 terminals = {}
 for name, column in (("TOP", 1), ("BOT", 8)):
     box = head(column, top_head)
+    metal(box.left, box.bottom, box.right, inner.top - M1_SPACE)
     terminals[name] = pya.DBox(box.left, box.bottom, box.right, inner.top - M1_SPACE)
-    metal(*[getattr(terminals[name], side) for side in ("left", "bottom", "right", "top")])
 
 # FILL EXCLUSION
 # The kit's filler keeps Activ and GatPoly tiles out of GatPoly:nofill, and
