@@ -1,6 +1,6 @@
 # Output mirror layout (vic_mirror)
 
-The mirror is drawn in layout/vic_mirror.py from the kit's PCells (library SG13_dev), and `make build/gds/vic_mirror.gds` writes the GDS. The circuit is cells/vic_mirror.spice as it stands. Only its estimated wire loads were removed, because the drawn cell takes its capacitance from extraction. The cell is 486.0 µm by 111.7 µm (54 286 µm²), with its origin at the lower left corner. The script reads the sizes of the MS and MO unit, its source resistor and the cascodes from cells/vic_mirror.spice, and places the array and the cascodes from those sizes and the PCells' measured shapes.
+The mirror is drawn in layout/vic_mirror.py from the kit's PCells (library SG13_dev), and `make build/gds/vic_mirror.gds` writes the GDS. The circuit is cells/vic_mirror.spice as it stands. Only its estimated wire loads were removed, because the drawn cell takes its capacitance from extraction. The cell is 486.0 µm by 111.7 µm (54 286 µm²), with its origin at the lower left corner. The script reads the sizes of the MS and MO unit, its source resistor and the cascodes from cells/vic_mirror.spice, and places the array and the cascodes from those sizes and the PCells' measured shapes. A scratch build with units of w = 72 µm and source resistors of l = 80 µm in the netlist, and no change to the script, passed DRC and LVS (`signoff run` with `--only drc,lvs` on a copy of signoff/vic_mirror.toml).
 
 ## Floorplan
 
