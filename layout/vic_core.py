@@ -216,11 +216,11 @@ for gap, (name, side, pin_names) in enumerate(GAPS):
 
 # KELVIN HEAD
 # x is sensed on the resistor's own TOP head. The head carries two groups of
-# Via1: the outer ones take the follower's and the mirror's current from a
-# wide strap, the last column alone rises to the XN pin. XS comes down on a
-# line of its own to the pin beside it, so the join of XN and XS in the
-# macro's top cell is the Kelvin point. BOT returns to the RGND pin on one
-# short, wide Metal2 plate over all its Via1.
+# Via1: the left three columns take the current of the follower and the
+# mirror from a wide strap, the last column alone rises to the XN pin. XS
+# comes down on a line of its own to the pin beside it, so the join of XN and
+# XS in the macro's top cell is the Kelvin point. BOT returns to the RGND pin
+# on one short, wide Metal2 plate over all its Via1.
 _, _, _, head = pin("vic_rconv", "TOP")
 rconv_top = cells["vic_rconv"][2].height()
 columns_x = cut_centres(head.left, head.right)

@@ -14,7 +14,7 @@ The cells stand in one row on a common Metal2 VSS line, in the order vic_ccii, v
 
 The conversion resistor is sensed on its own TOP head, so the wiring to it lies outside the sense loop (design review row M5). vic_rconv grows its TOP and BOT heads to 1.96 µm by 1.26 µm of Metal1 inside its tie ring, and the core lands on them as follows.
 
-- TOP carries two groups of Via1. The three outer columns (nine cuts) take the x node's current from a 2 µm Metal2 plate that rises over the ring into a 2 µm Metal3 strap. The conveyor's XF arrives on that strap from a 2 µm Metal4 track in the channel, and the mirror's XD on a 2 µm Metal4 strap at the height of its pin, over the mirror's Metal3 columns.
+- TOP carries two groups of Via1. The three left columns (nine cuts) take the x node's current from a 2 µm Metal2 plate that rises over the ring into a 2 µm Metal3 strap. The conveyor's XF arrives on that strap from a 2 µm Metal4 track in the channel, and the mirror's XD on a 2 µm Metal4 strap at the height of its pin, over the mirror's Metal3 columns.
 - The last column (three cuts) rises on its own Metal2 line to the XN pin. No current flows in it.
 - The conveyor's XS comes down on a Metal3 line of its own to the XS pin beside XN.
 - BOT carries fifteen Via1 under one Metal2 plate of 1.96 µm by 5.1 µm, which is the RGND pin.
