@@ -1,11 +1,12 @@
-* wake: PD falls with VIN = 1.0 V, output within 1% of its final value
+* wake: PD falls with VIN held, output within 1% of its final value
 .include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
+.param vin=1.0
 .param vout=1.6
 
 vdd vdd 0 {vdd}
-vin vinsrc 0 1.0
+vin vinsrc 0 {vin}
 rin vinsrc vin 1k
 vpd pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 rpd pdsrc pd 1k
@@ -16,23 +17,37 @@ vrgnd rgnd 0 0
 xdut vdd 0 vin iout pd rgnd vic
 
 .control
+save i(vout) v(pd) v(vin)
 tran 5n 30u 0 20n
 set wr_vecnames
 wrdata wake.txt i(vout) v(pd)
 meas tran final avg i(vout) from=28u to=30u
+meas tran input avg v(vin) from=28u to=30u
+meas tran peak max i(vout) from=2.005u to=30u
+meas tran lowest min i(vout) from=2.02u to=30u
+
+* RECOVERY
 let error = abs(i(vout) / final - 1)
 meas tran settled when error=0.01 cross=last
-meas tran peak max i(vout) from=2.005u to=30u
 let t_wake_us = 1e6 * (settled - 2.005u)
 let peak_ratio = peak / final
 
 * A macro that never wakes would settle at once on a final value of zero.
-* Below 40 uA (1.0 V over the largest resistor, 23 kOhm, with margin) the
+* Below VIN over 25 kOhm (the largest resistor, 23 kOhm, with margin) the
 * whole run after PD counts as not woken.
 let i_final_ua = 1e6 * final
-if i_final_ua < 40
+if i_final_ua < 40 * input
   let t_wake_us = 28
 end
-print t_wake_us peak_ratio i_final_ua
+
+* REVERSAL
+* The output only sources current; anything below zero once PD is low is a
+* reversal. The window opens 10 ns after the edge, because the edge itself
+* couples into IOUT through the wiring, 0.33 uA for each fF on a 10 ns edge.
+let i_glitch_na = 0
+if lowest < 0
+  let i_glitch_na = -1e9 * lowest
+end
+print t_wake_us peak_ratio i_glitch_na i_final_ua
 .endc
 .end
