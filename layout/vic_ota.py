@@ -167,8 +167,8 @@ xmcb = mos("n", 8.0, 1.0, 2, 54.0, 4.0, "fb", "OUT", "vcn")
 xmsb = mos("n", 10.0, 4.0, 5, 25.0, 11.5, "VSS", "fb", "IB")
 
 # WINDOW CLAMP AND POWER-DOWN PULL-DOWNS
-xmcl = mos("n", 16.0, 1.0, 2, 49.5, 11.5, "zz", "VDD", "vcl")
-xmclr = mos("n", 4.0, 1.0, 1, 54.0, 11.5, "zl", "vcl", "vcl")
+xmclr = mos("n", 16.0, 1.0, 2, 49.5, 11.5, "zl", "vcl", "vcl")
+xmcl = mos("n", 8.0, 1.0, 1, 54.0, 11.5, "zz", "VDD", "vcl")
 xsn2 = mos("n", 1.0, 0.5, 1, 57.5, 11.5, "VSS", "INP", "PD")
 xsn3 = mos("n", 1.0, 0.5, 1, 60.0, 11.5, "VSS", "zref", "PD")
 xsn4 = mos("n", 1.0, 0.5, 1, 62.5, 11.5, "VSS", "vcl", "PD")
@@ -194,13 +194,14 @@ draw("NWell", pya.DBox(33.8, 38.6, 38.9, 47.99))
 
 # PMOS BAND
 place(pcell("ntap1", w=40.5, l=1.0), pya.DTrans(25.5, 75.0))
-xmpcl = mos("p", 1.0, 16.0, 1, 25.5, 77.0, "VDD", "vcl", "pb")
+xmpcl = mos("p", 1.0, 2.0, 1, 31.5, 77.0, "VDD", "vcl", "pb")
 xmpcb = mos("p", 3.0, 6.0, 1, 44.0, 77.0, "VDD", "vcp", "vcp")
 xsp1, xsp2, xsp3, xsp4 = [mos("p", 1.0, 0.5, 1, x, 77.0, "VDD", drain, "PDB")
                           for x, drain in ((52.0, "pb"), (54.5, "vcp"), (57.0, "vct"), (59.5, "ua"))]
-xmpb, xmpn, xmpz, xmpzl, xmpzh, xmpct = [mos("p", 4.0, 2.0, 1, x, 84.5, "VDD", drain, gate)
-                                         for x, drain, gate in ((25.5, "pb", "pb"), (41.0, "vcn", "pb"), (45.0, "zref", "pb"),
-                                                                (49.0, "zl", "pb"), (53.0, "zh", "pb"), (57.0, "vct", "vct"))]
+xmpb, xmpn, xmpz, xmpzh, xmpct = [mos("p", 4.0, 2.0, 1, x, 84.5, "VDD", drain, gate)
+                                  for x, drain, gate in ((25.5, "pb", "pb"), (41.0, "vcn", "pb"), (45.0, "zref", "pb"),
+                                                         (53.0, "zh", "pb"), (57.0, "vct", "vct"))]
+xmpzl = mos("p", 3.0, 2.0, 1, 49.0, 84.5, "VDD", "zl", "pb")
 xmpt = mos("p", 16.0, 2.0, 4, 29.5, 84.5, "VDD", "nt", "pb")
 xmptc = mos("p", 16.0, 1.0, 4, 61.0, 84.5, "nt", "ts", "vcp")
 place(pcell("ntap1", w=40.5, l=1.0), pya.DTrans(25.5, 92.5))
@@ -346,7 +347,7 @@ column(64.0, xmptc.high, 112.0)
 column(21.5, channel["zz"], 12.5)
 track(channel["zz"], 21.5, 44.0)
 column(44.0, channel["zz"], 37.8)
-column(51.8, xmcl.low, 37.8)
+column(55.2, xmcl.low, 37.8)
 drop(35.15, 37.8, 39.65)
 track(xmch.low, 35.15, xmch.left)
 track(37.8, 35.15, 63.5)
@@ -379,17 +380,17 @@ track(xmtca.gate, xmtca.gate_left + 0.15, 57.6)
 column(57.6, xsp3.high, xmpct.high, xmtca.gate)
 column(33.0, xmn1.high, xmpcl.gate, xmpb.gate)
 track(xmpb.gate, xmpb.gate_left + 0.15, xmpzh.gate_right - 0.15)
+drop((xmpzl.gate_left + xmpzl.gate_right) / 2, xmpzl.gate, xmpb.gate)
 column(52.85, xsp1.high, xmpb.gate)
 
 # ZL AND VCL
 column(50.3, xmzl.high, xmpzl.high)
 track(xmclr.low, 53.3, xmclr.left + 0.15)
 column(53.3, xmclr.low, xmzl.high)
-column(54.85, xmclr.gate, xmcl.gate)
-track(xmcl.gate, xmcl.gate_left + 0.15, 54.85)
 track(xmclr.gate, xmclr.gate_left + 0.15, 62.8)
 column(62.8, xsn4.high, xmclr.gate, 52.0)
 track(52.0, 36.0, 62.8)
+track(xmpcl.high, xmpcl.right - 0.15, 36.0)
 column(36.0, 52.0, xmpcl.high)
 
 # SZR

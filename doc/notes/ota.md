@@ -70,8 +70,29 @@ The figures come from `signoff run signoff/vic_ota.toml`, which ended in SIGNOFF
 | fast (ff, bcs, 3.6 V, 125 °C) | 9.589 | 9.589 | 971.8 | −0.80 |
 
 - The extracted and schematic figures agree to four digits, because the measure is DC and Magic writes every device back with its drawn size. The offset columns are the same on both netlists.
-- The extraction adds 626.9 fF of wiring capacitance. Summed over their coupling terms, the nets that carried estimated loads in the schematic now carry fa 13.9 fF (estimate 5 fF), fb 15.7 fF (5 fF), ua 40.4 fF (10 fF), ts 22.4 fF (5 fF) and zz 52.1 fF (10 fF), and OUT carries 18.7 fF. Most of the rest lies on VDD, VSS and the floating resistor bodies, as in vic_rconv.
+- The extraction adds 618.9 fF of wiring capacitance. Summed over their coupling terms, the nets that carried estimated loads in the schematic now carry fa 13.9 fF (estimate 5 fF), fb 15.7 fF (5 fF), ua 40.4 fF (10 fF), ts 22.4 fF (5 fF) and zz 51.2 fF (10 fF), and OUT carries 19.0 fF. vcl carries 19.7 fF. Most of the rest lies on VDD, VSS and the floating resistor bodies, as in vic_rconv.
 - `python3 -m artivo.rules build/gds/vic_ota.gds` passes, with no wide-metal spacing violation and the farthest N+ area 10.1 µm from a tie.
+
+## Window clamp after power-down
+
+In power-down xsn4 pulls vcl, the gate of the lower clamp, to VSS, and xsn2 pulls INP and with it zz to VSS. After PD falls the clamp can hold zz only once vcl is back, and until then Z stays low, so the OTA keeps pulling g down after MS has taken over from the follower. xmpcl therefore charges vcl with 1 µA. The diode xmclr (16 µm) carries that current at twice its former density, and xmcl is half its width, so the clamp still carries about 0.5 µA with zz at zl and the window keeps its place.
+
+| | Before | Now |
+|---|---|---|
+| xmpcl | 1u/16u, 0.125 µA | 1u/2u, 1 µA |
+| xmclr | 4u/1u | 16u/1u, two fingers |
+| xmcl | 16u/1u, two fingers | 8u/1u |
+| xmpzl | 4u/2u, 4 µA | 3u/2u, 3 µA |
+
+The figures below come from the wake bench on the extracted core with VIN at 0.1 V and IOUT at 1.6 V (`signoff sim signoff/vic.toml wake --at vin=0.1,1.0`), before and after the change.
+
+- At 0.125 µA vcl took about 0.8 µs to rise, zz sat near 0 V until 0.6 µs after PD fell, and g went 80 mV past its final level at tt. MS then over-supplied, x rose to 0.3 V, and IOUT peaked at 3.16 (tt), 2.59 (slow), 4.32 (slow_cold) and 2.16 (fast) times its final value.
+- At 1 µA vcl is within 10% of its level 0.07 µs (tt) and 0.09 µs (slow_cold) after zref, and g goes about 20 mV past its final level. The peaks are 1.37, 1.37, 1.45 and 1.64, and the output is back within 1% after 2.08 to 2.73 µs (2.50 to 4.00 µs before).
+- At VIN 1.0 V the peaks stay at 1.20 to 1.25, and after a 50 ns PD pulse (pulse bench) they fall from 1.31 to 1.50 to 1.30 to 1.45.
+
+What remains is outside the window clamp. At VIN 0.1 V the peaks at fast and slow_cold are the conveyor's follower overshooting x for about 10 ns when the bias comes up, and at tt and slow a spike of about 30 ns when sd and od charge back and MOC conducts ahead of MSC. At VIN 1.0 V and after a PD pulse the follower sits at its current limit while g slews, and the overshoot comes when x reaches VIN and the conveyor's gain stage has to leave the rail.
+
+THD at slow moved from −63.46 to −63.38 dBc, and the loop, noise, gm, start-up, ramp, below-range and model rows hold on the extracted core (runs of `signoff sim signoff/vic.toml` on each bench).
 
 ## Not run
 
