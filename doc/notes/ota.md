@@ -84,7 +84,7 @@ In power-down xsn4 pulls vcl, the gate of the lower clamp, to VSS, and xsn2 pull
 | xmcl | 16u/1u, two fingers | 8u/1u |
 | xmpzl | 4u/2u, 4 µA | 3u/2u, 3 µA |
 
-The figures below come from the wake bench on the extracted core with VIN at 0.1 V and IOUT at 1.6 V (`signoff sim signoff/vic.toml wake --at vin=0.1,1.0`), before and after the change.
+The figures below come from the wake bench with IOUT at 1.6 V (`signoff sim signoff/vic.toml wake --at vin=0.1,1.0`) and the pulse bench, on the extracted core before and after the change. The first two bullets are at VIN 0.1 V.
 
 - At 0.125 µA vcl took about 0.8 µs to rise, zz sat near 0 V until 0.6 µs after PD fell, and g went 80 mV past its final level at tt. MS then over-supplied, x rose to 0.3 V, and IOUT peaked at 3.16 (tt), 2.59 (slow), 4.32 (slow_cold) and 2.16 (fast) times its final value.
 - At 1 µA vcl is within 10% of its level 0.07 µs (tt) and 0.09 µs (slow_cold) after zref, and g goes about 20 mV past its final level. The peaks are 1.37, 1.37, 1.45 and 1.64, and the output is back within 1% after 2.08 to 2.73 µs (2.50 to 4.00 µs before).
