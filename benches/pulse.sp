@@ -2,12 +2,15 @@
 .include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
-vdd vdd 0 {vdd}
+* KLU factors the extracted core's matrix faster than Sparse.
+.option klu
+
+vdd vdd 0 pwl(0 0 1u {vdd})
 vin vinsrc 0 0.6
 rin vinsrc vin 1k
-vpd pdsrc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 20u 0 20.01u {vdd} 20.05u {vdd} 20.06u 0)
+vpd pdsrc 0 pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0 20u 0 20.01u {vdd} 20.05u {vdd} 20.06u 0)
 rpd pdsrc pd 1k
-vout outsrc 0 1.6
+vout outsrc 0 pwl(0 0 1u 1.6)
 rout outsrc iout 100
 cout iout 0 5p
 vrgnd rgnd 0 0
@@ -15,12 +18,14 @@ xdut vdd 0 vin iout pd rgnd vic
 
 .control
 save i(vout) v(pd)
-tran 5n 40u 0 20n
+* Every node starts at 0 V and the supply ramps up with PD held high, so no
+* operating point is solved. PD falls at 3 us.
+tran 5n 40u 0 20n uic
 set wr_vecnames
 wrdata pulse.txt i(vout) v(pd)
 
-* The macro wakes at 1 us; the pulse is 50 ns wide at half its swing and
-* ends at 20.055 us. The first 20 us are not judged.
+* The pulse is 50 ns wide at half its swing and ends at 20.055 us. The first
+* 20 us are not judged.
 meas tran before avg i(vout) from=18u to=20u
 meas tran final avg i(vout) from=38u to=40u
 meas tran peak max i(vout) from=20u to=40u

@@ -2,15 +2,18 @@
 .include ../cells/vic_bias.spice
 .include ../cells/vic.spice
 
+* KLU factors the extracted core's matrix faster than Sparse.
+.option klu
+
 .param vin=1.0
 .param vout=1.6
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 1u {vdd})
 vin vinsrc 0 {vin}
 rin vinsrc vin 1k
-vpd pdsrc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+vpd pdsrc 0 pwl(0 0 1u {vdd} 2u {vdd} 2.01u 0)
 rpd pdsrc pd 1k
-vout outsrc 0 {vout}
+vout outsrc 0 pwl(0 0 1u {vout})
 rout outsrc iout 100
 cout iout 0 5p
 vrgnd rgnd 0 0
@@ -18,7 +21,9 @@ xdut vdd 0 vin iout pd rgnd vic
 
 .control
 save i(vout) v(pd) v(vin)
-tran 5n 30u 0 20n
+* Every node starts at 0 V and the supply ramps up with PD held high, so no
+* operating point is solved. PD falls at 2 us.
+tran 5n 30u 0 20n uic
 set wr_vecnames
 wrdata wake.txt i(vout) v(pd)
 meas tran final avg i(vout) from=28u to=30u
