@@ -416,29 +416,40 @@ def thd_frequency(runs):
 
 
 # WAKE-UP
+def pd_fall(time, pd, path):
+    """The time at which PD falls through half its swing after its high level."""
+    top = int(np.argmax(pd))
+    middle = (pd[top] + pd[top:].min()) / 2
+    below = np.flatnonzero(pd[top:] < middle)
+    if pd[top] - pd[top:].min() <= 0 or not len(below):
+        raise MeasurementError(f"{path}: PD never falls")
+    index = top + below[0]
+    return np.interp(middle, [pd[index], pd[index - 1]], [time[index], time[index - 1]])
+
+
 def wake(runs):
     chosen = runs.select("wake")
     curves = []
     for run in chosen:
-        time, vectors = read_named_wrdata(run.folder / "wake.txt", ["i(vout)", "v(pd)"])
-        pd = vectors["v(pd)"]
-        middle = (pd[0] + pd.min()) / 2
-        below = np.flatnonzero(pd < middle)
-        if pd[0] - pd.min() <= 0 or not len(below) or below[0] == 0:
-            raise MeasurementError(f"{run.folder / 'wake.txt'}: PD never falls")
-        index = below[0]
-        fall = np.interp(middle, [pd[index], pd[index - 1]], [time[index], time[index - 1]])
-        curves.append((run, 1e6 * (time - fall), 1e6 * vectors["i(vout)"]))
+        path = run.folder / "wake.txt"
+        time, vectors = read_named_wrdata(path, ["i(vout)", "v(pd)"])
+        current = vectors["i(vout)"]
+        final = current[time >= time[-1] - 2e-6].mean()
+        if final <= 0:
+            raise MeasurementError(f"{path}: the final current is {final:.3g} A, the macro did not wake")
+        curves.append((run, 1e6 * (time - pd_fall(time, vectors["v(pd)"], path)), current / final))
 
     figure, (axes,) = new_figure()
     colour = colours(chosen)
-    for run, time_us, current_ua in curves:
-        axes.plot(time_us, current_ua, color=colour[run.corner], label=run.label, linewidth=1.2)
+    for run, time_us, ratio in curves:
+        style = ":" if run.parameters.get("vin", 1.0) < 0.5 else "-"
+        axes.plot(time_us, ratio, style, color=colour[run.corner], label=run.label, linewidth=1.2)
+    axes.axhline(1.2, color="0.5", linewidth=0.8, linestyle="--")
     axes.set_xlim(-0.5, WAKE_WINDOW_US)
     axes.set_xlabel("Time after PD falls (us)", fontsize=9)
-    axes.set_ylabel("IOUT (uA)", fontsize=9)
+    axes.set_ylabel("IOUT over its final value", fontsize=9)
     axes.legend(fontsize=7, loc="lower right")
-    finish(figure, "IOUT after PD falls", chosen)
+    finish(figure, "IOUT after PD falls (dotted: VIN 0.1 V, solid: VIN 1.0 V)", chosen)
     return figure
 
 

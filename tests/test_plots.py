@@ -96,3 +96,11 @@ def test_record_labels_missing_or_empty_fail(tmp_path, monkeypatch):
         plots.read_record_labels("thd_frequency.csv", "corner")
     (tmp_path / "thd_frequency.csv").write_text("corner,frequency_hz\ntt,1e5\nslow,1e5\n")
     assert plots.read_record_labels("thd_frequency.csv", "corner") == ["tt", "slow"]
+
+
+def test_pd_fall_after_a_supply_ramp():
+    time = np.array([0.0, 1e-6, 2e-6, 2.01e-6, 3e-6])
+    pd = np.array([0.0, 3.3, 3.3, 0.0, 0.0])
+    assert plots.pd_fall(time, pd, "wake.txt") == pytest.approx(2.005e-6)
+    with pytest.raises(MeasurementError, match="PD never falls"):
+        plots.pd_fall(time, np.array([0.0, 1.0, 2.0, 3.0, 3.3]), "wake.txt")
