@@ -12,9 +12,28 @@ import sg13g2_pycell_lib  # registers the SG13_dev library
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = globals().get("output") or os.path.join(ROOT, "build", "gds", "vic_ccii.gds")
 
+# DEVICE SIZES
+# Read once from the schematic, so a change of size there moves the drawing
+# with it. Values in um, ng 1 where the line has none.
+def read_sizes(path):
+    table = {}
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if not words or not words[0].startswith("x"):
+            continue
+        named = [word for word in words if "=" not in word]
+        params = dict(word.split("=") for word in words if "=" in word)
+        size = {key: float(params[key].rstrip("u")) for key in ("w", "l") if key in params}
+        size["ng"] = int(params.get("ng", 1))
+        table[words[0]] = (named[-1], size)
+    return table
+
+
+SIZE = read_sizes(os.path.join(ROOT, "cells", "vic_ccii.spice"))
+
 PITCH = 0.52            # placement and wiring grid
 PAD = 0.145             # half size of a Via1 landing
-WIDTH = 104.0
+WIDTH = 112.0
 RAIL = 2.6
 PORT = 1.04
 
@@ -35,6 +54,8 @@ _pcells = {}
 
 # a placed MOS: its gate node and its source and drain straps
 Mos = namedtuple("Mos", "box gate source drain")
+# a placed resistor: its two heads and its outline
+Resistor = namedtuple("Resistor", "left right box")
 
 
 def pcell(name, **params):
@@ -116,6 +137,16 @@ def node(strap, x=None):
     # the grid point on a strap nearest x (its middle by default)
     x = strap.center().x if x is None else x
     return grid(min(max(x, strap.left + PAD), strap.right - PAD)), round(strap.center().y, 3)
+
+
+def leftmost(strap):
+    # the leftmost grid point on which a landing stays within the strap
+    return round(math.ceil((strap.left + PAD) / PITCH - 1e-6) * PITCH, 3), round(strap.center().y, 3)
+
+
+def between(left, right):
+    # a grid x midway between two device outlines
+    return grid((left.right + right.left) / 2)
 
 
 # MOS DEVICE WITH ITS STRAPS
@@ -246,7 +277,6 @@ def copies(x, y):
 
 
 # POLY RESISTOR, LYING ALONG X
-# Returns its left and right heads.
 def resistor(w, l, x, y, left, right):
     cell = pcell("rppd", w=um(w), l=um(l), b=0)
     trans = pya.DTrans(3, False, x, y + w)
@@ -256,7 +286,7 @@ def resistor(w, l, x, y, left, right):
                    key=lambda box: box.left)
     for head, net in zip(heads, (left, right)):
         metal(net, 1, head.left, head.bottom, head.right, head.top)
-    return heads
+    return Resistor(*heads, cell.dbbox().transformed(trans))
 
 
 # VIA STACK FROM METAL2 UP TO METAL5
@@ -274,13 +304,16 @@ def stack(net, x, y):
 # MILLER CAPACITOR
 # The plates are Metal5 (nc) and TopMetal1 (o2). Each reaches Metal2 through a
 # via stack on the right of the capacitor: the bottom plate through a Metal5
-# tab, the top plate through a TopMetal1 tab and a Metal5 island.
-def miller(side, x, y):
-    place(pcell("cmim", w=um(side), l=um(side)), x, y)
-    stack_x = math.ceil((x + side + 2.0) / PITCH) * PITCH
-    low, high = grid(y + 2.0), grid(y + side - 2.0)
-    draw("metal5", x + side, low - 0.6, stack_x + 0.6, low + 0.6)
-    draw("topmetal1", x + side - 1.0, high - 1.0, stack_x + 1.0, high + 1.0)
+# tab near its lower corner, the top plate through a TopMetal1 tab at height
+# high and a Metal5 island.
+def miller(width, length, x, y, high):
+    place(pcell("cmim", w=um(width), l=um(length)), x, y)
+    stack_x = math.ceil((x + width + 2.0) / PITCH) * PITCH
+    low = grid(y + 2.0)
+    if not low + 2.0 <= high <= y + length - 2.0:
+        raise RuntimeError(f"the top plate's tab at {high} leaves the capacitor or meets the bottom plate's")
+    draw("metal5", x + width, low - 0.6, stack_x + 0.6, low + 0.6)
+    draw("topmetal1", x + width - 1.0, high - 1.0, stack_x + 1.0, high + 1.0)
     draw("topvia1", stack_x - 0.21, high - 0.21, stack_x + 0.21, high + 0.21)
     draw("metal5", stack_x - 0.6, high - 0.6, stack_x + 0.6, high + 0.6)
     return stack("nc", stack_x, low), stack("o2", stack_x, high)
@@ -294,9 +327,13 @@ def tap(kind, x, y, length):
 
 
 def row(x, y, devices, gap=1.04, **common):
+    # Each device is (name, source, drain, gate) with its size from the
+    # schematic; a dummy takes the size of the device it stands beside.
     placed = []
-    for device in devices:
-        placed.append(mos(*device[:4], x, y, *device[4:], **common))
+    for name, *nets in devices:
+        model, size = SIZE[name]
+        kind = "pmos" if model.endswith("pmos") else "nmos"
+        placed.append(mos(kind, size["w"], size["l"], size["ng"], x, y, *nets, **common))
         x = math.ceil((placed[-1].box.right + gap + 0.6) / PITCH) * PITCH
     return placed
 
@@ -309,86 +346,94 @@ bottom_tie = tap("ptap1", 1.04, 0.78, WIDTH - 2.08)
 for k in range(int((WIDTH - 4.0) / 2.08) + 1):
     via("VSS", 2.08 + k * 2.08, 1.30)
 
-nc_stack, o2_stack = miller(25.0, 1.56, 4.68)
+# The capacitor may rise above the NMOS rows, over the lower well tie, but its
+# top plate's tab stays at the height where o2 runs east over the follower.
+upper_tie_y = 29.12
+cap = SIZE["xcc"][1]
+nc_stack, o2_stack = miller(cap["w"], cap["l"], 1.56, 4.68, grid(upper_tie_y - 1.5))
 lower_x = math.ceil((nc_stack[0] + 1.0 + 2.0) / PITCH) * PITCH
-rc1 = resistor(1.0, 60.0, lower_x + 0.52, 4.16, "nc", "nr1")
-rc2 = resistor(1.0, 60.0, lower_x + 0.52, 6.24, "o1", "nr1")
+nulling = SIZE["xrc1"][1]
+rc1 = resistor(nulling["w"], nulling["l"], lower_x + 0.52, 4.16, "nc", "nr1")
+rc2 = resistor(nulling["w"], nulling["l"], lower_x + 0.52, 6.24, "o1", "nr1")
 lower_length = WIDTH - 1.04 - lower_x
 lower_tie = tap("ptap1", lower_x, 8.32, lower_length)
 
 bias_row = row(lower_x + 0.52, 11.96, [
-    ("nmos", 1.0, 0.5, 1, "VSS", "vcn", "PD"),
-    ("nmos", 1.0, 0.5, 1, "VSS", "nq", "PD"),
-    ("nmos", 2.0, 4.0, 1, "VSS", "IB", "IB"),
-    ("nmos", 2.0, 4.0, 1, "VSS", "pb", "IB"),
-    ("nmos", 2.0, 4.0, 1, "VSS", "vcp", "IB"),
-    ("nmos", 2.0, 4.0, 1, "VSS", "nq", "nq"),
-    ("nmos", 2.0, 4.0, 1, "VSS", "nz", "nq"),
-    ("nmos", 2.0, 1.0, 1, "nz", "Z", "vcn"),
-    ("nmos", 1.0, 8.0, 1, "VSS", "vcn", "vcn"),
-    ("nmos", 2.0, 1.0, 1, "VSS", "ks", "ks"),
-    ("nmos", 2.0, 1.0, 1, "VSS", "nxa", "ks"),
-    ("nmos", 2.0, 1.0, 1, "VSS", "IOFS", "ks"),
+    ("xsn1", "VSS", "vcn", "PD"),
+    ("xsn4", "VSS", "nq", "PD"),
+    ("xmb", "VSS", "IB", "IB"),
+    ("xmn1", "VSS", "pb", "IB"),
+    ("xmn2", "VSS", "vcp", "IB"),
+    ("xmnd", "VSS", "nq", "nq"),
+    ("xmnc", "VSS", "nz", "nq"),
+    ("xmncc", "nz", "Z", "vcn"),
+    ("xmncb", "VSS", "vcn", "vcn"),
+    ("xmx3", "VSS", "ks", "ks"),
+    ("xmx4", "VSS", "nxa", "ks"),
+    ("xmx7", "VSS", "IOFS", "ks"),
 ])
 xsn1, xsn4, xmb, xmn1, xmn2, xmnd, xmnc, xmncc, xmncb, xmx3, xmx4, xmx7 = bias_row
 
 # FOLLOWER, LOADS AND GAIN DEVICE
 # o2 is the follower loop's most sensitive node, so the follower, the gain
-# device and the top plate of xcc sit together at the left. xm5, xm3 and xm4
-# are equal islands at one pitch between two dummies on VSS.
+# device and the top plate of xcc sit together at the left. The two units of
+# xm5 stand either side of xm3 and xm4, all equal islands at one pitch between
+# two dummies on VSS, so xm5 shares the loads' centroid.
 signal_y = 18.72
 xmf, xmx2, xsn3, xsn2 = row(lower_x + 0.52, signal_y, [
-    ("nmos", 10.0, 0.5, 2, "XF", "nd", "o2"),
-    ("nmos", 8.0, 1.0, 2, "ks", "XF", "o1"),
-    ("nmos", 1.0, 0.5, 1, "VSS", "o2", "PD"),
-    ("nmos", 1.0, 0.5, 1, "VSS", "o1", "PD"),
+    ("xmf", "XF", "nd", "o2"),
+    ("xmx2", "ks", "XF", "o1"),
+    ("xsn3", "VSS", "o2", "PD"),
+    ("xsn2", "VSS", "o1", "PD"),
 ])
 loads = row(math.ceil((xsn2.box.right + 1.0) / PITCH) * PITCH, signal_y, [
-    ("nmos", 8.0, 4.0, 1, "VSS", "VSS", "VSS"),
-    ("nmos", 8.0, 4.0, 1, "VSS", "o2", "o1"),
-    ("nmos", 8.0, 4.0, 1, "VSS", "o1", "o1b"),
-    ("nmos", 8.0, 4.0, 1, "VSS", "o1b", "o1b"),
-    ("nmos", 8.0, 4.0, 1, "VSS", "VSS", "VSS"),
+    ("xm3", "VSS", "VSS", "VSS"),
+    ("xm5a", "VSS", "o2", "o1"),
+    ("xm3", "VSS", "o1", "o1b"),
+    ("xm4", "VSS", "o1b", "o1b"),
+    ("xm5b", "VSS", "o2", "o1"),
+    ("xm3", "VSS", "VSS", "VSS"),
 ], gate_side="drain")
-dummy1, xm5, xm3, xm4, dummy2 = loads
+dummy1, xm5a, xm3, xm4, xm5b, dummy2 = loads
 
 # FOLLOWER GATE FLOOR
 # The clamp, its level device and the replica of xmf sit right of the loads.
 xmlc, xmls, xmlr = row(math.ceil((dummy2.box.right + 1.6) / PITCH) * PITCH, signal_y, [
-    ("nmos", 20.0, 0.5, 4, "o2", "VDD", "fl"),
-    ("nmos", 2.0, 0.5, 1, "fr", "fl", "fl"),
-    ("nmos", 10.0, 0.5, 2, "VSS", "fr", "fr"),
+    ("xmlc", "o2", "VDD", "fl"),
+    ("xmls", "fr", "fl", "fl"),
+    ("xmlr", "VSS", "fr", "fr"),
 ], gate_side="drain")
-upper_tie = tap("ptap1", lower_x, 29.12, lower_length)
+upper_tie = tap("ptap1", lower_x, upper_tie_y, lower_length)
 
 # PMOS ROWS
 well_bottom = 31.72
 well_tie = tap("ntap1", 1.04, well_bottom + 0.78, WIDTH - 2.08)
 pair_y = 50.44
 input_pair = pair(2.08, pair_y)
-xm6c, xm6, xmptc, xmpt = row(math.ceil((input_pair.right + 1.0) / PITCH) * PITCH, pair_y - 4.16, [
-    ("pmos", 12.0, 1.0, 3, "n6", "o2", "vcp"),
-    ("pmos", 12.0, 2.0, 3, "VDD", "n6", "pb"),
-    ("pmos", 24.0, 1.0, 6, "nt", "ts", "vcp"),
-    ("pmos", 24.0, 2.0, 6, "VDD", "nt", "pb"),
+first_row = row(math.ceil((input_pair.right + 1.0) / PITCH) * PITCH, pair_y - 4.16, [
+    ("xm6c", "n6", "o2", "vcp"),
+    ("xm6", "VDD", "n6", "pb"),
+    ("xmptc", "nt", "ts", "vcp"),
+    ("xmpt", "VDD", "nt", "pb"),
 ], flip=True)
+xm6c, xm6, xmptc, xmpt = first_row
 xmlp, = row(math.ceil((xmpt.box.right + 1.6) / PITCH) * PITCH, pair_y - 4.16, [
-    ("pmos", 0.5, 2.0, 1, "VDD", "fl", "pb"),
+    ("xmlp", "VDD", "fl", "pb"),
 ], flip=True)
 upper_y = 62.4
 copies_box = copies(2.08, upper_y)
 upper_row = row(math.ceil((copies_box.right + 1.0) / PITCH) * PITCH, upper_y - 8 * PITCH, [
-    ("pmos", 4.0, 2.0, 1, "VDD", "pb", "pb"),
-    ("pmos", 4.0, 2.0, 1, "VDD", "vcn", "pb"),
-    ("pmos", 2.0, 2.0, 1, "VDD", "nrf", "pb"),
-    ("pmos", 2.0, 1.0, 1, "nrf", "Z", "vcp"),
-    ("pmos", 3.0, 6.0, 1, "VDD", "vcp", "vcp"),
-    ("pmos", 4.0, 1.0, 1, "VDD", "nxa", "nxa"),
-    ("pmos", 4.0, 1.0, 1, "VDD", "Z", "nxa"),
-    ("pmos", 1.0, 0.5, 1, "VDD", "pb", "PDB"),
-    ("pmos", 1.0, 0.5, 1, "VDD", "vcp", "PDB"),
-    ("pmos", 1.0, 0.5, 1, "VDD", "nd", "PDB"),
-    ("pmos", 1.0, 0.5, 1, "VDD", "nxa", "PDB"),
+    ("xmpb", "VDD", "pb", "pb"),
+    ("xmpn", "VDD", "vcn", "pb"),
+    ("xmpr", "VDD", "nrf", "pb"),
+    ("xmprc", "nrf", "Z", "vcp"),
+    ("xmpcb", "VDD", "vcp", "vcp"),
+    ("xmx5", "VDD", "nxa", "nxa"),
+    ("xmx6", "VDD", "Z", "nxa"),
+    ("xsp1", "VDD", "pb", "PDB"),
+    ("xsp2", "VDD", "vcp", "PDB"),
+    ("xsp4", "VDD", "nd", "PDB"),
+    ("xsp5", "VDD", "nxa", "PDB"),
 ], flip=True)
 xmpb, xmpn, xmpr, xmprc, xmpcb, xmx5, xmx6, xsp1, xsp2, xsp4, xsp5 = upper_row
 # The n-well reaches 0.78 um beyond each tie, because NW.e1 asks 0.62 um
@@ -400,7 +445,8 @@ well_top = upper_well_tie.top - 0.24 + 0.78
 # xrdd, xrdc and xrdo side by side between two dummies on VDD, with their
 # source heads on the left, next to the copies.
 resistor_y = well_top + 2.6
-degeneration = [resistor(0.5, 98.0, 2.6, resistor_y + k * 3 * PITCH, net, "VDD")
+source_resistor = SIZE["xrdd"][1]
+degeneration = [resistor(source_resistor["w"], source_resistor["l"], 2.6, resistor_y + k * 3 * PITCH, net, "VDD")
                 for k, net in enumerate(("VDD", "sdd", "sdc", "sdo", "VDD"))]
 height = math.ceil((resistor_y + 4 * 3 * PITCH + 0.5 + 1.0 + RAIL) / PITCH) * PITCH
 
@@ -425,7 +471,13 @@ for name, box in rails.items():
 # left PMOS row. A net crosses a device row or a tie on Metal2.
 F = {"nq": 15.08, "vcn": 16.12, "ks": 16.64, "VSS": 17.68}  # between the bias and follower rows
 D = {"o1": 30.68, "nd": 31.2, "o2": 31.72}                   # between the substrate and well ties
-E = {"Z": 34.32, "o1b": 36.92, "ts": 40.56}                  # under the first PMOS row
+# Under the first PMOS row, ts takes the highest track clear of the row's
+# drain straps, o1b the one below it, and Z runs lowest.
+first_floor = min(device.drain.bottom for device in first_row)
+ts_track = math.floor((first_floor - 0.18 - 0.1) / PITCH) * PITCH
+E = {"Z": 34.32, "o1b": round(ts_track - PITCH, 3), "ts": round(ts_track, 3)}
+if E["o1b"] < E["Z"] + PITCH:
+    raise RuntimeError(f"channel E has no room for o1b and ts under the first PMOS row ({first_floor})")
 B = {"VDD": 48.36, "pb": 48.88, "vcp": 49.4, "Z": 49.92, "nxa": 50.44, "nd": 50.96, "nq": 51.48,
      "IOFS": 52.0, "vcn": 52.52}                             # between the PMOS rows
 # From channel B each net climbs at its own x to its Metal2 track over the
@@ -456,11 +508,13 @@ def gates(net, *devices):
 
 # VSS
 # The substrate ties meet a Metal1 spine at the right edge.
-wire("VSS", 1, (101.92, bottom_tie.center().y), (101.92, upper_tie.center().y), width=0.6)
+VSS_SPINE = WIDTH - 2.08
+PIN_X = WIDTH - PORT / 2
+wire("VSS", 1, (VSS_SPINE, bottom_tie.center().y), (VSS_SPINE, upper_tie.center().y), width=0.6)
 for device in bias_row:
     if device is not xmncc:
         metal("VSS", 1, device.source.left, lower_tie.center().y, device.source.right, device.source.bottom)
-wire("VSS", 1, (node(xsn3.source)[0], F["VSS"]), (101.92, F["VSS"]))
+wire("VSS", 1, (node(xsn3.source)[0], F["VSS"]), (VSS_SPINE, F["VSS"]))
 for device in (xsn3, xsn2):
     metal("VSS", 1, device.source.left, device.source.bottom, device.source.right, F["VSS"])
 for device in loads:
@@ -478,13 +532,16 @@ for device in upper_row:
         wire("VDD", 1, node(device.source), (node(device.source)[0], upper_well_tie.center().y))
 for x in (2.6, 28.6):
     wire("VDD", 1, (x, 62.84), (x, upper_well_tie.center().y))
-wire("VDD", 1, node(xm6.source, 54.6), (54.6, B["VDD"]), (node(xmpt.source)[0], B["VDD"]), node(xmpt.source))
-jog("VDD", (55.12, well_tie.center().y), B["VDD"])
-wire("VDD", 1, (100.88, upper_well_tie.center().y), (100.88, 79.56), width=0.6)
+# The spine on the right runs over the resistors' VDD heads.
+VDD_SPINE = grid(degeneration[0].right.center().x)
+vdd_drop = leftmost(xm6.source)
+wire("VDD", 1, vdd_drop, (vdd_drop[0], B["VDD"]), (node(xmpt.source)[0], B["VDD"]), node(xmpt.source))
+jog("VDD", (vdd_drop[0], well_tie.center().y), B["VDD"])
+wire("VDD", 1, (VDD_SPINE, upper_well_tie.center().y), (VDD_SPINE, 79.56), width=0.6)
 first, last = degeneration[0][0], degeneration[4][0]
 metal("VDD", 1, first.left, upper_well_tie.center().y, first.right, first.top)
 metal("VDD", 1, last.left, last.bottom, last.right, 79.7)
-for x in (last.center().x, 100.88):
+for x in (last.center().x, VDD_SPINE):
     for y in (78.52, 79.56):
         via("VDD", x, y)
 
@@ -503,10 +560,11 @@ wire("XF", 1, node(xmx2.drain), (37.96, 27.04), "via", (30.68, 27.04))
 # channel D to xm5, and up to xm6c.
 via("o2", *o2_stack)
 wire("o2", 1, o2_stack, (o2_stack[0], 28.08), (47.32, 28.08), "via", (47.32, D["o2"]), "via",
-     (58.76, D["o2"]), "via", node(xm5.drain), "via")
+     (node(xm5a.drain)[0], D["o2"]), "via", node(xm5a.drain), "via")
 wire("o2", 1, xmf.gate, (xmf.gate[0], 28.08))
 wire("o2", 1, node(xsn3.drain), (42.64, 28.08))
 jog("o2", node(xm6c.drain, 51.48), D["o2"])
+jog("o2", node(xm5b.drain), D["o2"])
 
 # o1
 # From the nulling resistor up the left of the NMOS rows, over the follower
@@ -516,21 +574,30 @@ wire("o1", 1, (rc2[0].left, 6.76), (32.24, 6.76), "via", (32.24, 26.0), (46.28, 
      (46.28, pair_y - 25 * PITCH), (input_pair.right - 1.04, pair_y - 25 * PITCH))
 wire("o1", 1, xmx2.gate, (xmx2.gate[0], 26.0), "via")
 wire("o1", 1, node(xsn2.drain), (45.76, 26.0), "via")
-jog("o1", (61.88, 27.56), D["o1"])
-wire("o1", 1, (61.88, D["o1"]), (46.28, D["o1"]), "via")
-wire("o1", 1, xm5.gate, (65.3, 27.56))
+# xm5a's gate meets xm3's drain column, and xm5b's gate drops from the end
+# of the channel D branch.
+o1_drop = grid((xm5a.gate[0] + xm3.drain.left) / 2)
+jog("o1", (o1_drop, xm5a.gate[1]), D["o1"])
+wire("o1", 1, (xm5b.gate[0], D["o1"]), (46.28, D["o1"]), "via")
+jog("o1", xm5b.gate, D["o1"])
+wire("o1", 1, xm5a.gate, (xm3.drain.left + 0.08, xm5a.gate[1]))
 
 # o1b
-wire("o1b", 2, (input_pair.right - 1.04, E["o1b"]), (45.24, E["o1b"]), "via", (69.16, E["o1b"]))
+wire("o1b", 2, (input_pair.right - 1.04, pair_y - 26 * PITCH), (45.24, pair_y - 26 * PITCH), (45.24, E["o1b"]), "via",
+     (69.16, E["o1b"]))
 jog("o1b", (69.16, 27.56), E["o1b"])
 wire("o1b", 1, xm3.gate, xm4.gate)
 diode("o1b", xm4)
 
 # ts, n6 AND nt
-wire("ts", 1, (44.99, pair_y + 4 * PITCH), (45.76, pair_y + 4 * PITCH), (45.76, E["ts"]), (68.12, E["ts"]),
-     node(xmptc.drain))
-wire("n6", 1, (49.92, 47.84), (53.56, 47.84), (53.56, 41.6), node(xm6.drain, 56.68))
-wire("nt", 1, (72.28, 47.84), (74.36, 47.84), (74.36, 41.6), node(xmpt.drain, 77.48))
+wire("ts", 1, (44.99, pair_y + 4 * PITCH), (45.76, pair_y + 4 * PITCH), (45.76, E["ts"]),
+     (node(xmptc.drain)[0], E["ts"]), node(xmptc.drain))
+# Each cascode's source strap steps down between the devices to the drain
+# strap of its current source.
+for cascode, source, net in ((xm6c, xm6, "n6"), (xmptc, xmpt, "nt")):
+    step = between(cascode.box, source.box)
+    wire(net, 1, node(cascode.source), (step, node(cascode.source)[1]), (step, node(source.drain)[1]),
+         leftmost(source.drain))
 
 # nc AND nr1
 via("nc", *nc_stack)
@@ -540,17 +607,17 @@ wire("nr1", 1, (rc1[1].center().x, 4.68), (rc2[1].center().x, 6.76))
 # IB, PD AND PDB
 diode("IB", xmb)
 gates("IB", xmb, xmn1, xmn2)
-wire("IB", 1, xmn2.gate, (57.2, 13.0), "via", (102.44, 13.0), (102.44, 16.64), (103.48, 16.64))
-wire("PD", 2, (103.48, 12.48), (33.8, 12.48))
+wire("IB", 1, xmn2.gate, (57.2, 13.0), "via", (PIN_X - 1.04, 13.0), (PIN_X - 1.04, 16.64), (PIN_X, 16.64))
+wire("PD", 2, (PIN_X, 12.48), (33.8, 12.48))
 for device in (xsn1, xsn4, xsn3, xsn2):
     wire("PD", 2, (device.gate[0], 12.48), device.gate, "via")
 gates("PDB", xsp1, xsp2, xsp4, xsp5)
-wire("PDB", 2, xsp5.gate, (103.48, GATES))
+wire("PDB", 2, xsp5.gate, (PIN_X, GATES))
 
 # ks AND nz
 diode("ks", xmx3)
 gates("ks", xmx3, xmx4, xmx7)
-wire("ks", 1, node(xmx2.source), (37.96, F["ks"]), (88.4, F["ks"]), node(xmx3.drain))
+wire("ks", 1, node(xmx2.source), (37.96, F["ks"]), (node(xmx3.drain)[0], F["ks"]), node(xmx3.drain))
 wire("nz", 1, node(xmnc.drain), (71.24, 14.56), (71.24, 10.4), node(xmncc.source))
 
 # nq
@@ -585,21 +652,22 @@ diode("pb", xmpb)
 gates("pb", xmpb, xmpn, xmpr)
 for point in (node(xmn1.drain), xm6.gate, xmpt.gate, node(xsp1.drain)):
     jog("pb", point, B["pb"])
-wire("pb", 1, (89.96, B["pb"]), (CLIMB["pb"], B["pb"]), "via", (CLIMB["pb"], TOP["pb"]), (34.84, TOP["pb"]),
+wire("pb", 1, (xmpt.gate[0], B["pb"]), (CLIMB["pb"], B["pb"]), "via", (CLIMB["pb"], TOP["pb"]), (34.84, TOP["pb"]),
      node(xmpb.drain), "via")
 
 # vcp
 diode("vcp", xmpcb)
 gates("vcp", xmprc, xmpcb)
-for point in (node(xmn2.drain), xm6c.gate, xmptc.gate, node(xmpcb.drain), node(xsp2.drain)):
+vcp_drops = [node(xmn2.drain), xm6c.gate, xmptc.gate, node(xmpcb.drain), node(xsp2.drain)]
+for point in vcp_drops:
     jog("vcp", point, B["vcp"])
-wire("vcp", 1, (52.52, B["vcp"]), (74.36, B["vcp"]))
+wire("vcp", 1, (min(x for x, _ in vcp_drops), B["vcp"]), (max(x for x, _ in vcp_drops), B["vcp"]))
 
 # Z
 jog("Z", node(xmncc.drain), E["Z"])
+# Z reaches its pin from channel B, past the end of the first PMOS row.
 wire("Z", 1, (73.84, E["Z"]), (90.96, E["Z"]), "via", (90.96, B["Z"]), "via", (49.4, B["Z"]))
-via("Z", 90.96, 44.2)
-wire("Z", 1, (90.96, 44.2), (103.48, 44.2), "via")
+wire("Z", 1, (90.96, B["Z"]), (PIN_X - 2.08, B["Z"]), "via", (PIN_X - 2.08, 44.2), (PIN_X, 44.2))
 for device in (xmprc, xmx6):
     jog("Z", node(device.drain), B["Z"])
 
@@ -608,13 +676,17 @@ diode("nxa", xmx5)
 gates("nxa", xmx5, xmx6)
 for point in (node(xmx4.drain), node(xmx5.drain), node(xsp5.drain)):
     jog("nxa", point, B["nxa"])
-wire("nxa", 1, (92.04, B["nxa"]), (62.92, B["nxa"]))
+wire("nxa", 1, (node(xmx4.drain)[0], B["nxa"]), (62.92, B["nxa"]))
 
 # IOFS
 jog("IOFS", node(xmx7.drain), B["IOFS"])
-wire("IOFS", 1, (95.68, B["IOFS"]), (CLIMB["IOFS"], B["IOFS"]), "via", (CLIMB["IOFS"], TOP["IOFS"]),
+iofs_x = node(xmx7.drain)[0]
+wire("IOFS", 1, (iofs_x, B["IOFS"]), (CLIMB["IOFS"], B["IOFS"]), "via", (CLIMB["IOFS"], TOP["IOFS"]),
      (COPIES, TOP["IOFS"]))
-wire("IOFS", 2, (95.68, 38.48), (103.48, 38.48))
+# The run to the pin drops to Metal1 past the tail source, so fl can climb
+# across it.
+iofs_step = max(iofs_x, grid(xmpt.box.right + PITCH))
+wire("IOFS", 2, (iofs_x, 38.48), (iofs_step, 38.48), "via", (PIN_X - 1.04, 38.48), "via", (PIN_X, 38.48))
 
 # nrf
 wire("nrf", 1, node(xmpr.drain), (46.8, 55.64), (46.8, 59.8), node(xmprc.source))
@@ -622,17 +694,20 @@ wire("nrf", 1, node(xmpr.drain), (46.8, 55.64), (46.8, 59.8), node(xmprc.source)
 # FLOOR ON o2
 # o2 continues along channel D to the clamp, which takes VDD from the well
 # tie. fl climbs on Metal2 between the nxa and IOFS drops to xmlp.
-wire("o2", 1, (58.76, D["o2"]), (81.64, D["o2"]), "via", node(xmlc.source, 81.64), "via")
-via("VDD", *node(xmlc.drain, 82.16))
-wire("VDD", 2, node(xmlc.drain, 82.16), (82.16, well_tie.center().y), "via")
+clamp_source = node(xmlc.source, xmlc.source.left + PAD + PITCH / 2)
+clamp_drain = node(xmlc.drain, xmlc.drain.left + PAD + PITCH / 2)
+wire("o2", 1, (node(xm5a.drain)[0], D["o2"]), (clamp_source[0], D["o2"]), "via", clamp_source, "via")
+via("VDD", *clamp_drain)
+wire("VDD", 2, clamp_drain, (clamp_drain[0], well_tie.center().y), "via")
 diode("fl", xmls)
 wire("fl", 1, node(xmls.drain), (xmlc.gate[0], node(xmls.drain)[1]), xmlc.gate)
 wire("fl", 1, xmlc.gate, (xmlc.gate[0], 27.04), (node(xmlp.drain)[0], 27.04), "via", node(xmlp.drain), "via")
 diode("fr", xmlr)
-wire("fr", 1, node(xmls.source), (89.96, node(xmls.source)[1]), (89.96, node(xmlr.drain)[1]), node(xmlr.drain))
+fr_x = grid((xmls.box.right + xmlr.box.left) / 2)
+wire("fr", 1, node(xmls.source), (fr_x, node(xmls.source)[1]), (fr_x, node(xmlr.drain)[1]), node(xmlr.drain))
 metal("VSS", 1, xmlr.source.left, F["VSS"], xmlr.source.right, xmlr.source.top)
 jog("pb", xmlp.gate, B["pb"])
-wire("pb", 1, (89.96, B["pb"]), (xmlp.gate[0], B["pb"]))
+wire("pb", 1, (xmpt.gate[0], B["pb"]), (xmlp.gate[0], B["pb"]))
 wire("VDD", 1, (node(xmpt.source)[0], B["VDD"]), (node(xmlp.source)[0], B["VDD"]), node(xmlp.source))
 
 # SOURCE RESISTORS TO THE COPIES
@@ -652,6 +727,21 @@ for level in (1, 2):
         for other, rest in drawn[k + 1:]:
             if not region.interacting(rest).is_empty():
                 raise RuntimeError(f"{net} touches {other} on Metal{level}")
+
+# FILL EXCLUSION
+# Chip fill stays off the matched arrays: the input pair, the loads with the
+# gain device, and the follower diode with its copies and their resistors.
+# Magic reads three of the kit's nofill layers as obstructions, so they are
+# left out. Activ (1/23) replaces the poly of every gate and resistor outside
+# diffusion, and LVS fails. Metal1 and Metal2 (8/23, 10/23) each hide about
+# 50 fF of the cell's wiring capacitance from extraction. NoMetFiller (160/0),
+# which the kit's filler also honours on Metal1 to Metal5, stands in for them.
+NOFILL = [(5, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23), (160, 0)]
+arrays = [input_pair, dummy1.box + dummy2.box, copies_box + degeneration[0].box + degeneration[-1].box]
+for box in arrays:
+    grown = box.enlarged(1.0, 1.0)
+    for number, datatype in NOFILL:
+        top.shapes(layout.layer(number, datatype)).insert(grown)
 
 # MERGE AND WRITE
 for name in ("metal1", "metal2"):
