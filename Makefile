@@ -50,7 +50,8 @@ records: layout
 # GDS of every drawn cell, from the kit's PCells
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.py
+# The scripts read their devices' sizes from the cell's netlist.
+build/gds/%.gds: layout/%.py cells/%.spice
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd output=$@ -r $<
 

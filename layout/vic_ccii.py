@@ -731,12 +731,12 @@ for level in (1, 2):
 # FILL EXCLUSION
 # Chip fill stays off the matched arrays: the input pair, the loads with the
 # gain device, and the follower diode with its copies and their resistors.
-# Magic reads three of the kit's nofill layers as obstructions, so they are
-# left out. Activ (1/23) replaces the poly of every gate and resistor outside
-# diffusion, and LVS fails. Metal1 and Metal2 (8/23, 10/23) each hide about
-# 50 fF of the cell's wiring capacitance from extraction. NoMetFiller (160/0),
-# which the kit's filler also honours on Metal1 to Metal5, stands in for them.
-NOFILL = [(5, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23), (160, 0)]
+# Magic reads the kit's nofill purposes of Activ and of the metals as
+# obstructions: Activ (1/23) replaces the poly of every gate and resistor, and
+# the metal ones hide wiring capacitance from extraction. GatPoly (5/23), which
+# the kit's filler also keeps Activ tiles out of, and NoMetFiller (160/0), which
+# it honours on every metal, stand in for them, as in the other cells.
+NOFILL = [(5, 23), (160, 0)]
 arrays = [input_pair, dummy1.box + dummy2.box, copies_box + degeneration[0].box + degeneration[-1].box]
 for box in arrays:
     grown = box.enlarged(1.0, 1.0)
