@@ -139,3 +139,51 @@ Each entry is a failure met while the first cut was built, with its cause and it
 - Seen: after a 1 us supply ramp at VIN 0.1 V and IOUT 2.5 V, IOUT peaked at 1.7 to 2.3 times its final value on the extracted core (startup_peak row, `.ci/run` on commit 329cc05), at about 0.65 us, during the ramp.
 - Cause: the drain junctions of the 1000 um output cascode sit in the n-well on VDD, and the ramp's 3 V/us through their capacitance gave about 12 uA into IOUT before the bias was up.
 - Fix: both cascodes are 500 um wide. The ramp bench on the schematic (`signoff run` of a scratch configuration without the layout) then peaks at 1.19 to 1.26 times the final value, at VIN 1.0 V after the ramp, which is the loop's own overshoot as after PD. On the extracted core the row still reads 1.38 to 2.34 (`.ci/run` on commit ba5a937): a spike of about 10 ns at the ramp's end, when the follower comes up and overshoots x, which the displacement current had hidden, so the row stays pending (design notes). The saturation margins at slow, VIN 1.1 V, IOUT 2.5 V (operating point of the schematic in a scratch deck) are 32 mV for MOC and 29 mV for an MO unit. Cascode n-wells tied to their sources were tried first, on a scratch copy of the schematic: the ramp peak rose to 2.4 to 2.9 times the final value, and below range IOUT sank 6.4 uA through MOC's drain junction, forward biased into the collapsed od.
+
+## Follower loop carried up by its nulling zero
+
+- Seen: on the extracted core the follower loop kept 51.0 deg and 4.4 dB of gain margin at the crossing ff, 3.6 V, -40 C, VIN 1.1 V, with its crossover at 28 MHz (`signoff sim signoff/vic_cold.toml loop --corner ff_cold`). The schematic gave 63 to 67 deg there.
+- Cause: the 31 kOhm nulling resistor, well above 1/gm of the gain device, put the left-half-plane zero near 9 MHz. Above it the loop gain was set by the pair, the resistor and the gain device against the load on o2, so the crossover rose into the poles at o2, o1, the first-stage mirror and x. The extraction's 35 fF of wiring on o2 and nc alone cost 8 deg (zeroed in a scratch copy of the extracted netlist: 59.3 deg).
+- Fix: the gain stage at 48 uA in two units of the load's size, the pair's tail at 48 uA, the Miller capacitor at 1.2 pF and the nulling resistor at 10.9 kOhm. The crossover at ff, -40 C is now 19.4 MHz and the phase reaches -180 deg at 73 MHz, for 68.5 deg and 10.8 dB (extracted). The supply current rose by 60 uA.
+
+## A slower pull-down with a larger Miller capacitor
+
+- Seen: with only the gain stage doubled, the peak after PD at VIN 1.0 V rose to 1.30 (tt) and 1.32 (slow_cold) on the extracted core.
+- Cause: while the floor clamp holds o2, the Miller capacitor loads o1 as a plain capacitor, and the larger capacitor and the second gain unit slowed o1's rise to the pull-down's threshold.
+- Fix: the pair's tail current doubled as well. The peak fell to 1.24.
+
+## Pull-down leakage from a higher o1
+
+- Seen: with the tail and the gain stage at 48 uA, the gm row read 0.43% and gm_mc 0.76% at fast, IOUT 2.5 V (extracted).
+- Cause: the loads at twice the current put o1 0.2 V higher at fast, and the overshoot pull-down at x leaked 0.78 uA instead of 0.16 uA. Its copy out of IOUT (xmx7) does not match it exactly at that level.
+- Fix: the pull-down's diode and both copies at l = 2 um. l = 4 um cut the leak further but cost 4 dB of second harmonic at slow.
+
+## Below-range floor pulled down by a stronger gain stage
+
+- Seen: the below_glitch row read 50 nA at slow_cold with the stronger gain stage (extracted), and IOUT rested at 55 nA instead of 94 nA below range.
+- Cause: the gain device at its full drive pulled o2 under the floor clamp's level, so the follower's trickle into x fell.
+- Fix: the clamp xmlc at 40 um (60 um of width in an attempt at 1.5 times still left 16 nA).
+
+## Wake overshoot at the bottom of the input range
+
+- Seen: after PD fell with VIN at 0.1 V, IOUT peaked at 3.2 (tt) to 4.3 (slow_cold) times its final value on the extracted core, against 1.16 to 1.28 on the schematic.
+- Cause: PD pulls the gate of the lower window clamp (vcl) to VSS, and its 0.125 uA bias took 0.8 us to bring it back on the extracted core, where vcl carries about 20 fF more than on the schematic. Until then zz sat near 0 V and INP stayed far below zref after MS had taken over, so the OTA drove g 80 mV past its final level. At VIN 0.1 V the pull-down at x hardly conducts, because its diode sees only x, so nothing held the output at VIN/R.
+- Fix: vcl biased with 1 uA, the clamp's diode at 16 um and the clamp at 8 um, so the window keeps its level. g now goes about 20 mV past, and the peaks fell to 1.37 to 1.64 (extracted, before the conveyor's change).
+
+## A clamp on the OTA's input that the model cannot read
+
+- Seen: an NMOS clamp holding INP 0.15 to 0.3 V under zref cut the peak after PD at VIN 1.0 V to 1.11 to 1.17 and raised THD at slow by 0.6 to 4.2 dB (scratch copies of the extracted netlist), but the model bench failed at slow or slow_cold.
+- Cause: the model takes its window table from a DC current injected at x and assumes that all of it reaches the zz clamp through Rz. The INP clamp takes that current once INP is low, so the table stops short of the range that the THD solution needs, and the clamp also conducts during the THD signal itself.
+- Fix: not taken. It needs an INP clamp in the model's Z network first.
+
+## Fill-exclusion layers read as obstructions
+
+- Seen: with the nofill purpose of Activ (1/23) drawn over the conversion resistor, LVS found no rppd in the layout, and over the conveyor it found 42 PMOS and one rppd. With the nofill purposes of every metal drawn, the core's extracted wiring fell from 4852 to 4169 fF (GM from 927 to 673 fF).
+- Cause: the extraction's technology turns 1/23 into an active-plane obstruction, which replaces the poly of every gate and resistor, and the metal nofill purposes into metal obstructions, which drop the capacitance under them.
+- Fix: the cells draw GatPoly nofill (5/23) and NoMetFiller (160/0) only. The kit's filler keeps Activ tiles out of GatPoly nofill and every metal tile out of NoMetFiller. GatPoly nofill costs 5.7 fF of extracted capacitance and NoMetFiller none. A GatPoly nofill box may be at most 400 um long (GFil.i), so the mirror's is split in two.
+
+## Via arrays over the Kelvin head
+
+- Seen: DRC reported V2.b1 and V3.b1 on the first Kelvin strap's via arrays.
+- Cause: arrays of more than 3 by 3 cuts need 0.29 um between cuts in one direction.
+- Fix: such arrays are drawn with 0.29 um rows.
