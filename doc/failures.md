@@ -187,3 +187,9 @@ Each entry is a failure met while the first cut was built, with its cause and it
 - Seen: DRC reported V2.b1 and V3.b1 on the first Kelvin strap's via arrays.
 - Cause: arrays of more than 3 by 3 cuts need 0.29 um between cuts in one direction.
 - Fix: such arrays are drawn with 0.29 um rows.
+
+## Model blind to the pull-down's leakage curve
+
+- Seen: with the conveyor at twice its current, the model bench at fast read 2.92 dB against the transistors (limit 3), the model's third harmonic 4 dB below theirs (`signoff run signoff/vic.toml`, extracted).
+- Cause: o1 sits higher at fast, and the pull-down at x leaks up to about 0.6 uA at the top of the swing, exponentially in x. Its copy out of IOUT does not match it exactly, so part of it reaches the output. The model takes the current that x loses from AC runs at five input points, and a spline through five points does not follow an exponential.
+- Fix: the model bench samples that current at eleven input points, 0.1 to 1.1 V in 0.1 V steps. The difference at fast fell to 1.24 dB, and to 0.11 to 0.68 dB at the other corners (`signoff sim signoff/vic.toml model`, extracted).
