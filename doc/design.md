@@ -46,7 +46,7 @@ The noise row is met at 75.5 nV/rtHz on the extracted core (noise row of `.ci/ru
 
 - Every MS and MO unit has its own 10.8 kOhm source resistor. For the 92 mV it drops at 68 uA (the eight units' 1.35 kOhm in parallel times the current at ss, 125 C, low resistance), it lowers the mirror's noise more than the same headroom spent on overdrive, because its voltage grows with I rather than with sqrt(I). It also divides the units' own mismatch and flicker by 1 + gm*Rs.
 - The follower diode and its copy to IOUT, whose noise reaches the output whole, sit on 50 kOhm source resistors. A cascode did not fit under IOUT at 2.5 V, VDD 3.0 V.
-- The conveyor's pair (96u/2u at 12 uA a side) and loads (8u/4u) are larger and carry more current than in the first landing. Larger loads put the first stage's mirror pole under the follower loop's crossover.
+- The conveyor's pair (96u/2u at 24 uA a side) and loads (8u/4u) are larger and carry more current than in the first landing. Larger loads put the first stage's mirror pole under the follower loop's crossover.
 
 ## Loop
 
@@ -54,7 +54,7 @@ The loop has two integrators, Cz on Z and the gate bus with Cg on g, and one zer
 
 Cg was added once the core was drawn. The extracted conveyor cost the main loop about 4 deg at fast, VIN 1.1 V (54.7 deg against 59.5 on the schematic). Raising Rz moved the crossover up with the zero and lost margin, and a third Cz would have grown the OTA cell. With 4.7 pF on g the extracted margin is 57.0 deg, for about 2 dB of THD at slow (-63.5 dBc; pm and thd rows of `.ci/run` on commit ba5a937).
 
-The follower loop is a two-stage amplifier around the NMOS follower, compensated by a 0.94 pF Miller capacitor with a 31 kOhm nulling resistor.
+The follower loop is a two-stage amplifier around the NMOS follower, compensated by a 1.2 pF Miller capacitor with a 10.9 kOhm nulling resistor. Its closed-loop lag sits inside the main loop, so its margin was bought with phase, not with a cut in its gain. With the first landing's 31 kOhm nulling resistor the zero sat near 9 MHz, the loop's gain above it was set by the gain stage against the load on o2, and the crossover rose into the poles at o2, o1 and x. On the drawn core that left 51.0 deg and 4.4 dB of gain margin at ff, 3.6 V, -40 C (design failures). The gain stage now runs at 48 uA in two units of the load's size, the pair's tail at 48 uA, and the nulling resistor sits near 1/gm of the gain stage. The crossover at that crossing is 19.4 MHz and the phase reaches -180 deg at 73 MHz. The extra current, 60 uA, costs no noise, because the follower's own noise cancels in the loop. The conveyor notes give the attempts.
 
 At the bottom of the THD swing the pedestals keep I(MS) at VIN/R - Iref + 8 uA, about 10.5 uA at VIN 0.1 V (review row C3). Without them the loop had no gain at 200 kHz there, the follower carried the harmonics of g, and the copy's lag let them reach the output (-51.7 dBc at slow, thd bench on the schematic).
 
@@ -62,8 +62,8 @@ At the bottom of the THD swing the pedestals keep I(MS) at VIN/R - Iref + 8 uA, 
 
 A double integrator with a zero is only conditionally stable, and the follower can only source current. Six additions keep large steps, start-up, wake-up and inputs below range in hand.
 
-- A window clamp holds zz, the Cz node behind Rz, between about 0.1 V below and 0.27 V above the OTA's reference, so Cz cannot wind up while g slews. The OTA's input itself is left free, so the OTA slews g down at its full 16 uA tail. Rising, g moves with at most about 6 uA, because Z can only rise by Rz times the current into it, so a recovery after MS overshoots rests on the pull-down below.
-- An NMOS pull-down at x (xmx2), gated by the pair's first-stage output through a diode, conducts when x overshoots VIN. Its current is mirrored into Z with the sign of a follower current that has been cut off, so Z recovers as fast as x overshoots, and a second copy takes the same current out of IOUT, so the output stays at VIN/R during the overshoot. In normal operation it carries 2 nA at tt and 0.16 uA at fast, VIN 1.1 V (operating point of the schematic).
+- A window clamp holds zz, the Cz node behind Rz, between about 0.1 V below and 0.27 V above the OTA's reference, so Cz cannot wind up while g slews. The OTA's input itself is left free, so the OTA slews g down at its full 16 uA tail. Rising, g moves with at most about 6 uA, because Z can only rise by Rz times the current into it, so a recovery after MS overshoots rests on the pull-down below. PD pulls the lower clamp's gate to VSS, and a 1 uA bias brings it back within about 0.1 us of the bias start. With the first landing's 0.125 uA it took 0.8 us on the extracted core, zz sat near 0 V meanwhile, and the OTA drove g 80 mV past its final level after a wake at VIN 0.1 V (design failures).
+- An NMOS pull-down at x (xmx2), gated by the pair's first-stage output through a diode, conducts when x overshoots VIN. Its current is mirrored into Z with the sign of a follower current that has been cut off, so Z recovers as fast as x overshoots, and a second copy takes the same current out of IOUT, so the output stays near VIN/R during an overshoot at the upper part of the range. Its diode sits on ks, which follows x, so at VIN 0.1 V the pull-down hardly conducts and does not hold the output. In normal operation it carries 13 nA at tt and 0.6 uA at fast, VIN 1.1 V (operating point of the schematic), and its copy does not match it exactly, which the model bench samples at eleven input points.
 - A clamp pulls g down once it rises above r1, the gate of a replica of MS at a small current, and a second one holds the cascode gate below r1. After PD, g and the cascode gate therefore drop from VDD as soon as the bias is up. By the reviewer's estimate on the kit's models (review row C3), the G clamp leaks up to about 2 uA into g at VIN 0.1 V and 125 C, and its floor, where the clamp's current equals the OTA's pull-up, leaves I(MS) at 2.2 to 5.8 uA, below the 10.5 uA that the pedestals give in range.
 - The follower's current is limited to about 18 uA by its degenerated diode (a wake transient of the schematic at slow_cold). During a wake it saturates there until MS takes over.
 - Below the input range MS falls under its pedestal, and sd and od collapse to about 0.2 V. A small PMOS gated by sd (xmvu) then lifts the cascode gate to the xmcv clamp near r1, so MOC stays off with IOUT at 2.5 V and cannot carry current back from the output into the pedestal on od.
@@ -112,4 +112,4 @@ PD high cuts every branch: the bias cell clamps its gates and pulls each IB pin 
 
 ## Verification outside CI
 
-`make crossings` runs every block bench and the macro's func, gm, loop, wake, startup, ramp and below benches at ss, -40 C and 125 C with bcs resistance, ff at 3.0 V and 125 C, and ff at -40 C, on the schematic, and writes build/crossings/table.md. The crossings notes record its last run.
+`make crossings` runs every block bench and the macro's func, gm, loop, wake, startup, ramp and below benches at ss, -40 C and 125 C with bcs resistance, ff at 3.0 V and 125 C, and ff at -40 C, on the drawn cells and on the schematic side by side, and writes build/crossings/table.md. The crossings notes record its last run. The two cold crossings of the loop bench at VIN 1.1 V are rows of signoff/vic_cold.toml, which CI runs.
