@@ -6,7 +6,7 @@ from pathlib import Path
 
 CONFIG = "benches/blocks.toml"
 CORNERS = ["ss_cold_bcs", "ss_hot_bcs", "ff_3v0_hot", "ff_cold"]
-BENCHES = ["bias", "rconv", "mirror", "ccii", "ota", "func", "gm", "loop", "wake", "startup", "ramp", "below"]
+BENCHES = ["bias", "rconv", "mirror", "ccii", "ota", "func", "gm", "loop", "wake", "pulse", "startup", "ramp", "below"]
 VIEWS = {"extracted": [], "schematic": ["--schematic"]}
 
 
