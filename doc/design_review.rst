@@ -147,6 +147,11 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - risks startup, reliability
      - The same floor as L3, and output cascodes of 500 um in place of 1000 um, whose drain junctions pushed the ramp's displacement current into IOUT. The startup bench also prints IOUT's settling time and its peak at VIN 0.1 and 1.0 V. The remaining peak is a spike of about 10 ns near the ramp's end, when the follower comes up and overshoots x.
      - startup_iout (own row): 2.36 to 3.28 us; startup_peak: 1.38 to 2.34, pending.
+   * - L6
+     - After PD from operation below room temperature, fl floats and xmlc draws over 1 uA for milliseconds.
+     - minor
+     - None. Power-down current is specified at fast, 125 C (design notes, Power-down).
+     - ipd: 0.030 uA at fast (df77699).
    * - C1
      - The plan sets the phase margin at the largest gm(MS), ss at -40 C with low resistance, which the four CI corners do not contain; scaling from the CI corners gives 54.0 to 57.9 deg there by estimate.
      - risks pm

@@ -26,30 +26,32 @@ The core is a current-feedback OTA (The Current-Feedback OTA, Sections 3 and 4):
 | IOUT | 0.8 to 2.5 V | sources VIN/R into a held node with up to 5 pF |
 | PD | 0 or VDD | high powers the macro down |
 
+IOUT may be held only while VDD is up. With VDD at 0 V a held IOUT forward-biases the output PMOS drains into VDD.
+
 ## Results
 
-The datasheet in doc/ holds the full table, the model beside the transistors, the curves and the known limits, and its table matches this one. Every figure below comes from `signoff run signoff/vic.toml` (in `.ci/run` on a fresh clone of commit ba5a937) with the core (vic_ccii, vic_ota, vic_rconv, vic_mirror and Cg) drawn and extracted, and vic_bias simulated as a schematic beside it, over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The worst value over the corners and conditions is given.
+The datasheet in doc/ holds the full table, the model beside the transistors, the curves and the known limits, and its table matches this one. Every figure below comes from `signoff run signoff/vic.toml` in `.ci/run` on a fresh clone of commit df77699 (build/signoff/vic/spec/values.csv), with the core (vic_ccii, vic_ota, vic_rconv, vic_mirror and Cg) drawn and extracted, and vic_bias simulated as a schematic beside it, over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C). The worst value over the corners and conditions is given.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| func_tt, error of full scale | 2 % | 0.0069 % | tt |
-| func, error of full scale | 2 % | 0.038 % | fast |
-| gm, slope error against 1/R | 1 % | 0.109 % | fast, IOUT at 2.5 V |
-| gm_mc, 30 mismatch samples | 1 % | 0.270 % | fast, IOUT at 2.5 V |
-| offset, 3 sigma (reported only) | none | 211 nA | fast, IOUT at 2.5 V |
-| thd at 100 kHz | -60 dBc | -63.5 dBc | slow |
-| thd stretch | -70 dBc | -63.5 dBc, missed | slow |
-| noise at 10 kHz | 80 nV/rtHz | 75.5 nV/rtHz | tt |
-| noise stretch | 45 nV/rtHz | 75.5 nV/rtHz, missed | tt |
-| pm, main loop | 55 deg | 57.0 deg | fast, VIN 1.1 V |
-| buffer_pm, follower loop | 55 deg | 62.5 deg | fast, VIN 1.1 V |
-| startup | 5 us | 1.04 us | slow_cold |
-| wake, to 1% | 5 us | 2.51 us | slow_cold |
-| idd at VIN 0.6 V | 0.5 mA | 0.237 mA | tt |
-| ipd | 1 uA | 0.027 uA | fast |
-| model_thd, model against transistors | 3 dB | 1.23 dB | tt |
+| func_tt, error of full scale | 2 % | 0.0068 % | tt |
+| func, error of full scale | 2 % | 0.049 % | fast |
+| gm, slope error against 1/R | 1 % | 0.143 % | fast, IOUT at 2.5 V |
+| gm_mc, 30 mismatch samples | 1 % | 0.329 % | fast, IOUT at 2.5 V |
+| offset, mean and 3 sigma (reported only) | none | -128 to 145 nA | 145 nA at fast, IOUT at 0.8 V |
+| thd at 100 kHz | -60 dBc | -62.7 dBc | slow |
+| thd stretch | -70 dBc | -62.7 dBc, missed | slow |
+| noise at 10 kHz | 80 nV/rtHz | 75.2 nV/rtHz | tt |
+| noise stretch | 45 nV/rtHz | 75.2 nV/rtHz, missed | tt |
+| pm, main loop | 55 deg | 58.0 deg | fast, VIN 1.1 V |
+| buffer_pm, follower loop | 55 deg | 67.8 deg | fast, VIN 0.1 V |
+| startup | 5 us | 1.02 us | slow_cold |
+| wake, to 1% | 5 us | 2.50 us | slow |
+| idd at VIN 0.6 V | 0.5 mA | 0.297 mA | tt |
+| ipd | 1 uA | 0.030 uA | fast |
+| model_thd, model against transistors | 3 dB | 1.235 dB | fast |
 
-The configuration also holds our own aims for large signals: an overshoot of at most 20%, no reversed output and a recovery within 5 us, after PD, a supply ramp and an input step below range. The recoveries (4.14 us at most) and the aim of no reversed output are met. The overshoots (1.26 after PD, 2.34 after a supply ramp, 1.39 on VIN's return from below range) are not, and are listed in signoff/pending. Each drawn cell and the core pass their own configurations of kind analog (DRC, LVS and one row on the block alone), and the project's own LU.b and wide-metal checks (`make rules`) pass on every GDS. At the crossings of the ranges, run once outside CI with `make crossings` on the schematic, every limit holds (the crossings notes in doc/).
+The configuration also holds our own aims: an overshoot of at most 20%, no reversed output and a recovery within 5 us, after PD, a 50 ns PD pulse, a supply ramp and an input step below range, and 10 dB of gain margin in both loops. The recoveries (4.03 us at most) and the gain margins (15.3 dB in the main loop and 11.2 dB in the follower loop at least) are met, and the output does not reverse below range or on the steps into and out of it. These are missed and listed in signoff/pending: the overshoots (1.24 after PD at VIN 1.0 V and 2.09 at VIN 0.1 V, 1.41 after a PD pulse, 1.97 after a supply ramp, 1.35 on VIN's return from below range), and the reversed output after PD (281 nA at VIN 1.0 V and 440 nA at VIN 0.1 V) and after a PD pulse (100 nA). Each drawn cell and the core pass their own configurations of kind analog (DRC, LVS and one row on the block alone), and the project's own LU.b and wide-metal checks (`make rules`) pass on every GDS. At the crossings of the ranges, run once outside CI with `make crossings` on the schematic, every limit holds (the crossings notes in doc/).
 
 signoff/pending lists every row that is not met, and every part that is not built yet, with its reason.
 
@@ -75,7 +77,7 @@ Draw the datasheet figures in doc/ from the last `signoff run` in build/signoff/
 
 `python3 -m artivo.plots FOLDER...` reads the --out folders of `signoff sim` runs in its place, and looks up every bench in every folder given.
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every GDS (`make layout`), runs the rule checks (`make rules`), then `signoff run` on every configuration in signoff/ side by side (`make -j 6 signoff`), and prints signoff/pending. It took 15 minutes on this machine. `make blocks` and `make crossings` run the block benches outside CI.
+CI runs `.ci/run`, which installs what it uses, runs `make test`, builds every GDS (`make layout`), runs the rule checks (`make rules`), then `signoff run` on every configuration in signoff/ side by side (`make -j 6 signoff`), and prints signoff/pending. It took 10 minutes on this machine (8 cores) for commit df77699. `make blocks` and `make crossings` run the block benches outside CI.
 
 ## Layout of the repository
 

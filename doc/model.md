@@ -32,14 +32,14 @@ The noise of g and of the OTA reaches MS and MO alike and cancels in the output,
 
 ## Agreement
 
-The model bench in `.ci/run` on a fresh clone (commit ba5a937, extracted core) gave:
+The model bench in `.ci/run` on a fresh clone (commit df77699, extracted core) gave:
 
 | Corner | Model THD | Transistors | Difference |
 |---|---|---|---|
-| tt | -68.4 dBc | -69.6 dBc | 1.23 dB |
-| slow | -64.5 dBc | -63.5 dBc | 0.99 dB |
-| slow_cold | -67.3 dBc | -67.8 dBc | 0.48 dB |
-| fast | -67.7 dBc | -67.3 dBc | 0.39 dB |
+| tt | -68.4 dBc | -69.0 dBc | 0.601 dB |
+| slow | -63.4 dBc | -62.7 dBc | 0.679 dB |
+| slow_cold | -67.1 dBc | -67.3 dBc | 0.113 dB |
+| fast | -67.6 dBc | -66.3 dBc | 1.235 dB |
 
 On the schematic of an earlier circuit (the bench run outside CI with the schematic core, before the thd deck's step went to 10 ns, and before the below-range repairs of the design notes) the differences were 0.26 dB at tt, 2.0 dB at slow, 0.04 dB at slow_cold and 0.97 dB at fast. The datasheet sets the model's gain error, noise and wake-up beside the transistor rows.
 
