@@ -151,7 +151,7 @@ The plan was read by reviewers who had only the specification and the plan, and 
      - After PD from operation below room temperature, fl floats and xmlc draws over 1 uA for milliseconds.
      - minor
      - None. Power-down current is specified at fast, 125 C (design notes, Power-down).
-     - ipd: 0.030 uA at fast (df77699).
+     - ipd: 0.030 uA at fast (extracted, df77699).
    * - C1
      - The plan sets the phase margin at the largest gm(MS), ss at -40 C with low resistance, which the four CI corners do not contain; scaling from the CI corners gives 54.0 to 57.9 deg there by estimate.
      - risks pm

@@ -106,7 +106,7 @@ Every plot is drawn by `make plots` (artivo/plots.py) from the run folders that 
 
 - The drawn core is 743.66 um by 170.60 um, 126,868 um2 (vic_core.area_um2 from `signoff run signoff/vic_core.toml` in the same CI run, and the bounding box of its GDS). The bias cell is not drawn yet. Its wires to the core are estimated loads in the schematic.
 - Supply current is 0.297 mA at VIN 0.6 V and tt, including the 30 uA that IOUT sources, or 0.98 mW at 3.3 V (supply bench).
-- Power-down current is 0.030 uA at fast, 125 C (pd bench), where the specification sets the power-down row. The pd bench solves the operating point with PD high, which at 125 C is the settled state, and does not enter power-down from operation. PD high cuts every branch once fl, the level of the conveyor's clamp on the follower's gate, has discharged. fl floats in power-down, so xmlc keeps conducting after PD rises, for microseconds at 125 C and for milliseconds below room temperature, when the supply current fails the 1 uA of the power-down row.
+- Power-down current is 0.030 uA at fast, 125 C (pd bench), where the specification sets the power-down row. The pd bench solves the operating point with PD high, which at 125 C is the settled state, and does not enter power-down from operation. PD high cuts every branch once fl, the level of the conveyor's clamp on the follower's gate, has discharged. fl floats in power-down, so xmlc keeps conducting after PD rises, for microseconds at 125 C and for milliseconds below room temperature, when the supply current fails the 1 uA of the power-down row (transients of the extracted core outside the project's benches, design notes).
 
 ## Known limits
 

@@ -110,7 +110,7 @@ The untrimmed output offset, the mean and 3 sigma of 30 samples, lies within -12
 
 ## Power-down
 
-PD high cuts every branch once fl has discharged. The bias cell clamps its gates and pulls each IB pin to VSS, the OTA pulls g to VDD (MS and MO off) and Z to VSS, the floor clamps are switched off, and every cascode gate is clamped to its rail. fl floats in power-down, because xmlp is off and only the diode stack xmls and xmlr, in weak inversion, discharges it. xmlc therefore keeps conducting from VDD into o2, which xsn3 holds at VSS, for microseconds at 125 C and for milliseconds below room temperature, when the supply current fails the 1 uA of the power-down row. The power-down current is specified at fast, 125 C. The pd bench solves its operating point with PD high, which is the settled state at that corner, and does not enter power-down from operation.
+PD high cuts every branch once fl has discharged. The bias cell clamps its gates and pulls each IB pin to VSS, the OTA pulls g to VDD (MS and MO off) and Z to VSS, the floor clamps are switched off, and every cascode gate is clamped to its rail. fl floats in power-down, because xmlp is off and only the diode stack xmls and xmlr, in weak inversion, discharges it. xmlc therefore keeps conducting from VDD into o2, which xsn3 holds at VSS, for microseconds at 125 C and for milliseconds below room temperature, when the supply current fails the 1 uA of the power-down row. These durations come from transients of the extracted core with vic_bias as a schematic, entering PD from operation at VIN 0.6 V and IOUT 1.6 V, which no bench of the project repeats. The power-down current is specified at fast, 125 C. The pd bench solves its operating point with PD high, which is the settled state at that corner, and does not enter power-down from operation.
 
 At wake-up the floor clamps pull g and the cascode gate down from VDD, and the lower window clamp lifts zz into its window.
 
